@@ -1,0 +1,35 @@
+* cusp-exg ac: differential gain, upper and lower band edges
+.include netlist/cusp_exg.spice
+.include bench/fixture.spice
+.param electrode_noise=1 adc_r=1k body_ac=0
+
+* SUPPLIES AND FEEDS
+vsupply vdd_src 0 dc {vdd}
+rsupply vdd_src vdd 1
+vsettle settle_src 0 dc {vdd}
+
+* SIGNAL
+* 1 V differential, split evenly about the body
+vsig_p psig body dc 0 ac 0.5
+vsig_n nsig body dc 0 ac -0.5
+
+xdut vdd 0 inp inn vcm settle_n out cusp_exg
+.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65
+
+.control
+set num_threads=1
+op
+let ref_v = v(xdut.xref.nres)
+let guard = (ref_v gt 0.05) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
+echo "op_guard_detail ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
+if guard
+  ac dec 20 0.01 10meg
+  meas ac gain_db find vdb(out) at=1k
+  let cut = gain_db - 3
+  meas ac f_high_hz when vdb(out)=cut fall=last
+  meas ac f_low_hz when vdb(out)=cut rise=1
+else
+  echo "operating point out of place: no figure"
+end
+.endc
+.end

@@ -1,0 +1,50 @@
+* cusp-exg dc: output offset, gate current and drop on xp and xm, tail headroom
+.include build/netlist/cusp_exg_probed.spice
+.include bench/fixture.spice
+.param electrode_noise=1 adc_r=1k body_ac=0
+* The gate currents are picoamperes, so the solver must resolve femtoamperes.
+.option abstol=1e-16
+
+* SUPPLIES AND FEEDS
+vsupply vdd_src 0 dc {vdd}
+rsupply vdd_src vdd 1
+vsettle settle_src 0 dc {vdd}
+
+* SIGNAL
+vsig_p psig body dc 0
+vsig_n nsig body dc 0
+
+* At DC the OTA's output current is the gate current of xm, carried by its
+* pseudo-resistor, and the vcm feed carries that of xp.
+xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
+vprobe out ota_out dc 0
+.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+op
+let ref_v = v(xdut.xref.nres)
+let guard = (ref_v gt 0.05) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
+echo "op_guard_detail ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
+if guard
+  let ig_xp_pa = -1e12 * i(vvcm)
+  let ig_xm_pa = -1e12 * i(vprobe)
+  let drop_xp_mv = 1e3 * (v(vcm) - v(xdut.xp))
+  let drop_xm_mv = 1e3 * (v(out) - v(xdut.xm))
+  let tail_vds_mv = 1e3 * v(xdut.xota.tail)
+  echo "ig_xp_pa = $&ig_xp_pa"
+  echo "ig_xm_pa = $&ig_xm_pa"
+  echo "drop_xp_mv = $&drop_xp_mv"
+  echo "drop_xm_mv = $&drop_xm_mv"
+  echo "tail_vds_mv = $&tail_vds_mv"
+  tran 10u 2m 0 10u
+  meas tran out_end find v(out) at=2m
+  meas tran vcm_end find v(vcm) at=2m
+  let offset_mv = 1e3 * (out_end - vcm_end)
+  echo "offset_mv = $&offset_mv"
+else
+  echo "operating point out of place: no figure"
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+* cusp-exg loop: loop gain at the OTA output by double injection, in every loop state
+.include build/netlist/cusp_exg_probed.spice
+.include bench/fixture.spice
+.param electrode_noise=1 adc_r=1k body_ac=0 settle_high=1 probe_v=1 probe_i=0
+
+* SUPPLIES AND FEEDS
+vsupply vdd_src 0 dc {vdd}
+rsupply vdd_src vdd 1
+vsettle settle_src 0 dc {settle_high*vdd}
+
+* SIGNAL
+vsig_p psig body dc 0
+vsig_n nsig body dc 0
+
+* PROBE
+* Voltage injection in series with the OTA output, current injection into its
+* driving side; the two runs give the return ratio of the closed loop.
+xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
+vprobe out ota_out dc 0 ac {probe_v}
+iprobe 0 ota_out dc 0 ac {probe_i}
+.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* States: ADC connected or open, with settle_n high and low.
+foreach state adc open settle settle_open
+  strcmp open_adc $state open
+  strcmp open_settle $state settle_open
+  if $open_adc = 0 | $open_settle = 0
+    alterparam adc_r=1e15
+  else
+    alterparam adc_r=1k
+  end
+  strcmp low_settle $state settle
+  if $low_settle = 0 | $open_settle = 0
+    alterparam settle_high=0
+  else
+    alterparam settle_high=1
+  end
+  alterparam probe_v=1
+  alterparam probe_i=0
+  reset
+  op
+  let ref_v = v(xdut.xref.nres)
+  let guard = (ref_v gt 0.05) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
+  echo "op_guard_detail $state ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
+  if guard
+    ac dec 20 1 100meg
+    wrdata loop_{$state}_v.txt v(ota_out) v(out)
+    alterparam probe_v=0
+    alterparam probe_i=1
+    reset
+    ac dec 20 1 100meg
+    let i_forward = -i(vprobe)
+    wrdata loop_{$state}_i.txt i_forward
+  else
+    echo "operating point out of place in state $state: no data"
+  end
+end
+.endc
+.end

@@ -1,0 +1,215 @@
+"""Figures that ngspice's own measures do not give, from the data a bench writes."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DATA FILES
+
+def read_columns(path, expected):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (the bench wrote no data)")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable line") from None
+    if len(header) != expected:
+        raise MeasureError(f"{path}: {len(header)} columns, expected {expected}")
+    if not rows or any(len(row) != expected for row in rows):
+        raise MeasureError(f"{path}: empty or ragged data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return data
+
+
+def complex_column(data, first):
+    return data[:, first] + 1j * data[:, first + 1]
+
+
+# LOOP GAIN
+
+def return_ratio(v_driver, v_load, i_forward):
+    """Middlebrook's double injection: T = (Tv*Ti - 1) / (Tv + Ti + 2).
+
+    v_driver and v_load are the probe's two node voltages in the voltage
+    injection run (v_load - v_driver = 1); i_forward is the current from the
+    driver side into the load in the current injection run (1 A injected at
+    the driver side).
+    """
+    t_voltage = -v_driver / v_load
+    t_current = (1 - i_forward) / i_forward
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def phase_margins(frequency, ratio):
+    """Phase margin and frequency at every downward unity crossing of |T|."""
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    crossings = []
+    for index in range(len(frequency) - 1):
+        if magnitude[index] >= 1 > magnitude[index + 1]:
+            span = np.log(magnitude[index + 1]) - np.log(magnitude[index])
+            share = -np.log(magnitude[index]) / span
+            log_f = np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index]))
+            angle = phase[index] + share * (phase[index + 1] - phase[index])
+            margin = 180 + angle
+            margin = (margin + 180) % 360 - 180
+            crossings.append((margin, float(np.exp(log_f))))
+    return crossings
+
+
+def loop_figures(folder, states):
+    figures = {}
+    worst = None
+    for state in states:
+        voltage_run = read_columns(os.path.join(folder, f"loop_{state}_v.txt"), 5)
+        current_run = read_columns(os.path.join(folder, f"loop_{state}_i.txt"), 3)
+        if voltage_run.shape[0] != current_run.shape[0] or not np.allclose(voltage_run[:, 0], current_run[:, 0]):
+            raise MeasureError(f"loop {state}: the two runs have different frequencies")
+        ratio = return_ratio(complex_column(voltage_run, 1), complex_column(voltage_run, 3),
+                             complex_column(current_run, 1))
+        crossings = phase_margins(voltage_run[:, 0], ratio)
+        if not crossings:
+            raise MeasureError(f"loop {state}: the loop gain never falls through 1")
+        margin, crossover = min(crossings)
+        figures[f"pm_{state}_deg"] = margin
+        figures[f"f_cross_{state}_hz"] = crossover
+        figures[f"t_dc_{state}_db"] = 20 * np.log10(np.abs(ratio[0]))
+        if worst is None or margin < worst[0]:
+            worst = (margin, crossover)
+    figures["pm_deg"], figures["f_cross_hz"] = worst
+    return figures
+
+
+# TONES
+
+def uniform_cycles(data, frequency, cycles, points_per_cycle=256):
+    """Resample the last whole cycles of a transient onto a uniform grid."""
+    time = data[:, 0]
+    period = 1 / frequency
+    stop = time[-1]
+    start = stop - cycles * period
+    if start < time[0] or cycles < 1:
+        raise MeasureError(f"the record is shorter than {cycles} cycles")
+    grid = start + np.arange(cycles * points_per_cycle) * period / points_per_cycle
+    return grid, [np.interp(grid, time, data[:, column]) for column in range(1, data.shape[1])]
+
+
+def harmonics(samples, cycles, count):
+    spectrum = np.fft.rfft(samples) / len(samples) * 2
+    return np.abs(spectrum[[cycles * order for order in range(1, count + 1)]])
+
+
+def tone_figures(path, frequency, cycles):
+    """Gain of the fundamental from (psig - nsig) to out."""
+    data = read_columns(path, 4)
+    _, (signal_p, signal_n, out) = uniform_cycles(data, frequency, cycles)
+    amplitude_in = harmonics(signal_p - signal_n, cycles, 1)[0]
+    amplitude_out = harmonics(out - np.mean(out), cycles, 1)[0]
+    if amplitude_in <= 0 or amplitude_out <= 0:
+        raise MeasureError("no tone in the record")
+    return {"gain_db": 20 * np.log10(amplitude_out / amplitude_in),
+            "out_amplitude_mv": 1e3 * amplitude_out}
+
+
+def distortion_figures(path, frequency, cycles, supply, count=9):
+    """THD of out, its margins to the rails at the peaks and its mean shift from vcm."""
+    data = read_columns(path, 3)
+    _, (out, vcm) = uniform_cycles(data, frequency, cycles)
+    levels = harmonics(out - np.mean(out), cycles, count)
+    if levels[0] <= 0:
+        raise MeasureError("no tone in the record")
+    return {"thd_dbc": 20 * np.log10(np.sqrt(np.sum(levels[1:] ** 2)) / levels[0]),
+            "out_top_margin_v": supply - np.max(out),
+            "out_bottom_margin_v": np.min(out),
+            "out_shift_mv": 1e3 * (np.mean(out) - np.mean(vcm))}
+
+
+# START-UP
+
+def settle_figures(path, ramp_end, wait, release, band):
+    """Reference error after the ramp and the output's settling after release."""
+    data = read_columns(path, 4)
+    time, reference, out, vcm = data.T
+    if time[-1] <= release or time[0] > ramp_end + wait:
+        raise MeasureError("the record does not span the ramp and the release")
+    final = reference[-1]
+    if final <= 0:
+        raise MeasureError("the reference never started")
+    error = abs(np.interp(ramp_end + wait, time, reference) - final) / final * 100
+    deviation = np.abs(out - vcm)
+    if deviation[-1] > band:
+        raise MeasureError("out never settles within the band of vcm")
+    after = time > release
+    outside = np.nonzero(after & (deviation > band))[0]
+    settle = 0.0 if outside.size == 0 else time[min(outside[-1] + 1, len(time) - 1)] - release
+    return {"settle_pct": error, "out_settle_ms": 1e3 * settle}
+
+
+# COMMAND LINE
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    commands = parser.add_subparsers(dest="command", required=True)
+    loop = commands.add_parser("loop")
+    loop.add_argument("states", nargs="+")
+    tone = commands.add_parser("tone")
+    tone.add_argument("file")
+    tone.add_argument("--frequency", type=float, default=1e3)
+    tone.add_argument("--cycles", type=int, default=2)
+    distortion = commands.add_parser("thd")
+    distortion.add_argument("file")
+    distortion.add_argument("--frequency", type=float, default=1e3)
+    distortion.add_argument("--cycles", type=int, default=4)
+    distortion.add_argument("--supply", type=float, default=None)
+    settle = commands.add_parser("settle")
+    settle.add_argument("file")
+    settle.add_argument("--ramp-end", type=float, default=10e-6)
+    settle.add_argument("--wait", type=float, default=50e-6)
+    settle.add_argument("--release", type=float, default=100e-6)
+    settle.add_argument("--band", type=float, default=10e-3)
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.command == "loop":
+            figures = loop_figures(options.dir, options.states)
+        elif options.command == "tone":
+            figures = tone_figures(os.path.join(options.dir, options.file), options.frequency, options.cycles)
+        elif options.command == "thd":
+            supply = options.supply
+            if supply is None:
+                if "SIGNOFF_VDD" not in os.environ:
+                    raise MeasureError("no supply given (--supply or SIGNOFF_VDD)")
+                supply = float(os.environ["SIGNOFF_VDD"])
+            figures = distortion_figures(os.path.join(options.dir, options.file), options.frequency,
+                                         options.cycles, supply)
+        else:
+            figures = settle_figures(os.path.join(options.dir, options.file), options.ramp_end,
+                                     options.wait, options.release, options.band)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+* cusp-exg power: mean supply power with quiet inputs, reference included
+.include netlist/cusp_exg.spice
+.include bench/fixture.spice
+.param electrode_noise=1 adc_r=1k body_ac=0
+
+* SUPPLIES AND FEEDS
+vsupply vdd_src 0 dc {vdd}
+rsupply vdd_src vdd 1
+vsettle settle_src 0 dc {vdd}
+
+* SIGNAL
+vsig_p psig body dc 0
+vsig_n nsig body dc 0
+
+xdut vdd 0 inp inn vcm settle_n out cusp_exg
+.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+op
+let ref_v = v(xdut.xref.nres)
+let guard = (ref_v gt 0.05) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
+echo "op_guard_detail ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
+if guard
+  tran 1u 200u 0 1u
+  let supply_power = -v(vdd) * i(vsupply)
+  meas tran p_w avg supply_power from=50u to=200u
+  let p_uw = 1e6 * p_w
+  echo "p_uw = $&p_uw"
+else
+  echo "operating point out of place: no figure"
+end
+.endc
+.end

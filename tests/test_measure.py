@@ -1,0 +1,191 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import measure  # noqa: E402
+
+
+def write_columns(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.column_stack(columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# LOOP GAIN
+
+def probe_runs(frequency, gm, pole, load_admittance, driver_admittance):
+    """Probe responses of a transconductor loop with a known return ratio.
+
+    The driver gives i = -Yd*vx + g*vy into the break; the load takes Yl*vy.
+    The return ratio is -g / (Yd + Yl).
+    """
+    s = 2j * np.pi * frequency
+    g = -gm / (1 + s / pole)
+    yd, yl = driver_admittance, load_admittance(s)
+    total = yd + yl
+    v_driver = (g - yl) / (total - g)
+    v_load = v_driver + 1
+    i_forward = yl / (total - g)
+    return v_driver, v_load, i_forward, -g / total
+
+
+def test_return_ratio_matches_known_loop():
+    frequency = np.logspace(0, 8, 400)
+    v_driver, v_load, i_forward, expected = probe_runs(
+        frequency, 1e-3, 2 * np.pi * 1e6, lambda s: s * 10e-12, 1e-6)
+    assert np.allclose(measure.return_ratio(v_driver, v_load, i_forward), expected, rtol=1e-9)
+
+
+def test_phase_margin_of_two_pole_loop():
+    # T = 1000 / ((1 + s/p1)(1 + s/p2)); phase margin from the closed form
+    frequency = np.logspace(0, 9, 2000)
+    s = 2j * np.pi * frequency
+    p1, p2 = 2 * np.pi * 1e3, 2 * np.pi * 1e6
+    ratio = 1000 / ((1 + s / p1) * (1 + s / p2))
+    magnitude = np.abs(ratio)
+    crossing = frequency[np.argmin(np.abs(magnitude - 1))]
+    expected = 180 - np.degrees(np.arctan(crossing * 2 * np.pi / p1) + np.arctan(crossing * 2 * np.pi / p2))
+    (margin, crossover), = measure.phase_margins(frequency, ratio)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert crossover == pytest.approx(crossing, rel=0.01)
+    assert 45 < margin < 60
+
+
+def test_swapped_probe_nodes_are_not_a_stable_loop():
+    frequency = np.logspace(0, 9, 400)
+    v_driver, v_load, i_forward, _ = probe_runs(
+        frequency, 1e-3, 2 * np.pi * 100e6, lambda s: s * 10e-12, 1e-6)
+    right = measure.phase_margins(frequency, measure.return_ratio(v_driver, v_load, i_forward))
+    wrong = measure.phase_margins(frequency, measure.return_ratio(v_load, v_driver, i_forward))
+    assert right and right[0][0] > 30
+    assert not wrong or min(wrong)[0] < right[0][0] - 30
+
+
+def loop_files(folder, state, pole_hz):
+    frequency = np.logspace(0, 8, 400)
+    v_driver, v_load, i_forward, _ = probe_runs(
+        frequency, 1e-3, 2 * np.pi * pole_hz, lambda s: s * 10e-12, 1e-6)
+    write_columns(os.path.join(folder, f"loop_{state}_v.txt"),
+                  ["frequency", "v(ota_out)", "v(ota_out)", "v(out)", "v(out)"],
+                  [frequency, v_driver.real, v_driver.imag, v_load.real, v_load.imag])
+    write_columns(os.path.join(folder, f"loop_{state}_i.txt"),
+                  ["frequency", "i_forward", "i_forward"],
+                  [frequency, i_forward.real, i_forward.imag])
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_loop_reports_the_lower_margin_in_either_order(tmp_path, order):
+    poles = {"fast": 100e6, "slow": 10e6}
+    for state in order:
+        loop_files(tmp_path, state, poles[state])
+    figures = measure.loop_figures(tmp_path, list(order))
+    assert figures["pm_deg"] == pytest.approx(figures["pm_slow_deg"])
+    assert figures["pm_slow_deg"] < figures["pm_fast_deg"] - 5
+
+
+def test_loop_without_data_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(tmp_path, ["adc"])
+
+
+# TONES
+
+def tone_record(path, gain, cycles=5, third=0.0):
+    time = np.linspace(0, cycles * 1e-3, cycles * 400 + 1)
+    signal = 0.5e-3 * np.sin(2 * np.pi * 1e3 * time)
+    out = 0.65 + gain * 2 * signal + third * gain * 2 * 0.5e-3 * np.sin(2 * np.pi * 3e3 * time)
+    write_columns(path, ["time", "v(psig)", "v(nsig)", "v(out)"], [time, signal, -signal, out])
+
+
+def test_tone_gain_of_twelve(tmp_path):
+    path = tmp_path / "tone.txt"
+    tone_record(path, 12)
+    figures = measure.tone_figures(str(path), 1e3, 2)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(12), abs=0.01)
+
+
+def test_tone_gain_tells_a_factor_of_two(tmp_path):
+    path = tmp_path / "tone.txt"
+    tone_record(path, 6)
+    assert measure.tone_figures(str(path), 1e3, 2)["gain_db"] == pytest.approx(20 * np.log10(6), abs=0.01)
+
+
+def test_distortion_of_known_third_harmonic(tmp_path):
+    time = np.linspace(0, 6e-3, 6 * 500 + 1)
+    out = 0.6 + 0.12 * np.sin(2 * np.pi * 1e3 * time) + 0.0012 * np.sin(2 * np.pi * 3e3 * time)
+    vcm = np.full_like(time, 0.65)
+    path = tmp_path / "distortion.txt"
+    write_columns(path, ["time", "v(out)", "v(vcm)"], [time, out, vcm])
+    figures = measure.distortion_figures(str(path), 1e3, 4, 1.2)
+    assert figures["thd_dbc"] == pytest.approx(-40, abs=0.1)
+    assert figures["out_shift_mv"] == pytest.approx(-50, abs=0.5)
+    assert figures["out_top_margin_v"] == pytest.approx(1.2 - 0.72, abs=0.005)
+    assert figures["out_bottom_margin_v"] == pytest.approx(0.48, abs=0.005)
+
+
+def test_short_record_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    tone_record(path, 12, cycles=1)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_figures(str(path), 1e3, 2)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    tone_record(path, 12)
+    with open(path, "a") as handle:
+        handle.write("1.0e-3 0.1 garbage 0.6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.tone_figures(str(path), 1e3, 2)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    write_columns(path, ["time", "v(out)"], [np.linspace(0, 1e-2, 100), np.zeros(100)])
+    with pytest.raises(measure.MeasureError):
+        measure.tone_figures(str(path), 1e3, 2)
+
+
+# START-UP
+
+def startup_record(path, start, tau, out_kick=0.0):
+    time = np.linspace(0, 2e-3, 20001)
+    reference = np.where(time < 10e-6, 0, 0.3 * (1 - (1 - start) * np.exp(-(time - 10e-6) / tau)))
+    out = 0.65 + out_kick * np.exp(-(time - 101e-6) / 50e-6) * (time > 101e-6)
+    write_columns(path, ["time", "ref_v", "v(out)", "v(vcm)"], [time, reference, out, np.full_like(time, 0.65)])
+
+
+@pytest.mark.parametrize("start", [0.0, 2.0])
+def test_reference_error_is_a_magnitude_from_either_side(tmp_path, start):
+    path = tmp_path / "startup.txt"
+    startup_record(path, start, 20e-6)
+    figures = measure.settle_figures(str(path), 10e-6, 50e-6, 101e-6, 10e-3)
+    assert figures["settle_pct"] == pytest.approx(100 * np.exp(-50 / 20), rel=0.02)
+
+
+def test_output_settling_time_after_release(tmp_path):
+    path = tmp_path / "startup.txt"
+    startup_record(path, 0.0, 5e-6, out_kick=0.1)
+    figures = measure.settle_figures(str(path), 10e-6, 50e-6, 101e-6, 10e-3)
+    assert figures["out_settle_ms"] == pytest.approx(1e3 * 50e-6 * np.log(10), rel=0.02)
+
+
+def test_output_that_never_settles_fails(tmp_path):
+    path = tmp_path / "startup.txt"
+    startup_record(path, 0.0, 5e-6, out_kick=0.1)
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 2] += 0.05
+    write_columns(path, ["time", "ref_v", "v(out)", "v(vcm)"], list(data.T))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_figures(str(path), 10e-6, 50e-6, 101e-6, 10e-3)
+
+
+def test_command_line_prints_figures_and_fails_without_data(tmp_path, capsys):
+    tone_record(tmp_path / "tone.txt", 12)
+    assert measure.main(["--dir", str(tmp_path), "tone", "tone.txt"]) == 0
+    assert "gain_db = 21.58" in capsys.readouterr().out
+    assert measure.main(["--dir", str(tmp_path), "tone", "missing.txt"]) == 1
