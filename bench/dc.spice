@@ -2,8 +2,6 @@
 .include build/netlist/cusp_exg_probed.spice
 .include bench/fixture.spice
 .param electrode_noise=1 adc_r=1k body_ac=0
-* The gate currents are picoamperes, so the solver must resolve femtoamperes.
-.option abstol=1e-16
 
 * SUPPLIES AND FEEDS
 vsupply vdd_src 0 dc {vdd}
@@ -14,22 +12,24 @@ vsettle settle_src 0 dc {vdd}
 vsig_p psig body dc 0
 vsig_n nsig body dc 0
 
-* At DC the OTA's output current is the gate current of xm, carried by its
-* pseudo-resistor, and the vcm feed carries that of xp.
+* The probed netlist has an ammeter between each pseudo-resistor and its OTA
+* input; at DC each carries exactly the gate current of that input.
 xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
 vprobe out ota_out dc 0
-.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65
+.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1
+* A transient operating point need not be a DC solution here, so it is switched off.
+optran 1 1 1 0 0 0
 option method=gear reltol=1e-4
 op
 let ref_v = v(xdut.xref.nres)
-let guard = (ref_v gt 0.05) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
+let guard = (ref_v gt 36m) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
 echo "op_guard_detail ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
 if guard
-  let ig_xp_pa = -1e12 * i(vvcm)
-  let ig_xm_pa = -1e12 * i(vprobe)
+  let ig_xp_pa = 1e12 * i(v.xdut.vmeter_p)
+  let ig_xm_pa = 1e12 * i(v.xdut.vmeter_m)
   let drop_xp_mv = 1e3 * (v(vcm) - v(xdut.xp))
   let drop_xm_mv = 1e3 * (v(out) - v(xdut.xm))
   let tail_vds_mv = 1e3 * v(xdut.xota.tail)

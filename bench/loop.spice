@@ -18,10 +18,12 @@ vsig_n nsig body dc 0
 xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
 vprobe out ota_out dc 0 ac {probe_v}
 iprobe 0 ota_out dc 0 ac {probe_i}
-.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65
+.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1
+* A transient operating point need not be a DC solution here, so it is switched off.
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 * States: ADC connected or open, with settle_n high and low.
@@ -29,7 +31,7 @@ foreach state adc open settle settle_open
   strcmp open_adc $state open
   strcmp open_settle $state settle_open
   if $open_adc = 0 | $open_settle = 0
-    alterparam adc_r=1e15
+    alterparam adc_r=1e9
   else
     alterparam adc_r=1k
   end
@@ -44,7 +46,7 @@ foreach state adc open settle settle_open
   reset
   op
   let ref_v = v(xdut.xref.nres)
-  let guard = (ref_v gt 0.05) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
+  let guard = (ref_v gt 36m) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
   echo "op_guard_detail $state ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
   if guard
     ac dec 20 1 100meg

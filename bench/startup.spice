@@ -1,5 +1,5 @@
 * cusp-exg startup: supply ramp, reference settling and output settling after settle_n
-.include netlist/cusp_exg.spice
+.include build/netlist/cusp_exg_probed.spice
 .include bench/fixture.spice
 .param electrode_noise=1 adc_r=1k body_ac=0
 
@@ -14,10 +14,13 @@ vsettle settle_src 0 dc 0 pwl(0 0 100u 0 101u {vdd})
 vsig_p psig body dc 0
 vsig_n nsig body dc 0
 
-xdut vdd 0 inp inn vcm settle_n out cusp_exg
+xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
+vprobe out ota_out dc 0
 
 .control
 set num_threads=1
+* A transient operating point need not be a DC solution here, so it is switched off.
+optran 1 1 1 0 0 0
 option method=gear reltol=1e-4
 * The operating point at t = 0 is the unpowered channel with the electrodes on.
 tran 0.1u 2m 0 1u

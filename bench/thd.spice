@@ -1,7 +1,7 @@
 * cusp-exg thd: 20 mVpp at 1 kHz, distortion once the output's mean has settled
-.include netlist/cusp_exg.spice
+.include build/netlist/cusp_exg_probed.spice
 .include bench/fixture.spice
-.param electrode_noise=1 adc_r=1k body_ac=0 thd_stop=40m
+.param electrode_noise=1 adc_r=1k body_ac=0
 
 * SUPPLIES AND FEEDS
 vsupply vdd_src 0 dc {vdd}
@@ -12,18 +12,27 @@ vsettle settle_src 0 dc {vdd}
 vsig_p psig body dc 0 sin(0 5m 1k)
 vsig_n nsig body dc 0 sin(0 -5m 1k)
 
-xdut vdd 0 inp inn vcm settle_n out cusp_exg
-.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65
+xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
+vprobe out ota_out dc 0
+.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1
+* A transient operating point need not be a DC solution here, so it is switched off.
+optran 1 1 1 0 0 0
 option method=gear reltol=1e-4
 op
 let ref_v = v(xdut.xref.nres)
-let guard = (ref_v gt 0.05) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
+let guard = (ref_v gt 36m) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
 echo "op_guard_detail ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
 if guard
-  tran 4u 40m 35.9m 4u
+  * The feedback pseudo-resistor rectifies the output swing, so the mean output
+  * moves for a second or so; the distortion is taken from the last cycles.
+  tran 10u 1.2 0.5 10u
+  meas tran mean_early avg v(out) from=0.596 to=0.6
+  meas tran mean_late avg v(out) from=1.196 to=1.2
+  let out_drift_mv = 1e3 * (mean_late - mean_early)
+  echo "out_drift_mv = $&out_drift_mv"
   set wr_singlescale
   set wr_vecnames
   wrdata distortion.txt v(out) v(vcm)

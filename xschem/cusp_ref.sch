@@ -1,0 +1,88 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PORTS} -340 -260 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -120 0 0 {name=p3 lab=ibias}
+
+T {PMOS MIRROR} -20 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {L 8u: ro and match} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M4 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {as M3, diode} 340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M5 l=8u w=11u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {ng 11 to 8: 0.55 uA out} 640 -60 0 0 0.2 0.2 {}
+T {L 8u: 1 % compliance} 640 -40 0 0 0.2 0.2 {}
+
+T {NMOS PAIR AND RESISTOR} -20 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 0 {name=l13 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 250 0 0 {name=l14 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 280 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 250 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {weak inversion} 40 190 0 0 0.2 0.2 {}
+T {L 4u: match, DIBL} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M2 l=4u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 220 0 0 {name=l17 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 280 250 0 0 {name=l18 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 320 280 0 0 {name=l19 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 320 250 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {8 times M1: ln 8} 340 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 320 400 0 0 {name=R1 w=1e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 320 370 0 0 {name=l21 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 320 430 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {l 30u, 3 bends: 0.4 uA at tt} 180 460 0 0 0.2 0.2 {}
+
+T {START-UP} 560 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MD1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 220 0 0 {name=l23 sig_type=std_logic lab=nstart}
+C {lab_pin.sym} 580 250 0 0 {name=l24 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 620 280 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 250 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {half of M1: sinks the pull-up} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MI1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 220 0 0 {name=l27 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 880 250 0 0 {name=l28 sig_type=std_logic lab=nstart}
+C {lab_pin.sym} 920 280 0 0 {name=l29 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 920 250 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {injector, VGS below 0 once up} 940 300 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MU1 l=140u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 0 0 0 {name=l32 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 920 30 0 0 {name=l33 sig_type=std_logic lab=nstart}
+C {lab_pin.sym} 920 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {weak pull-up, under 50 nA once started} 940 -60 0 0 0.2 0.2 {}
+T {One long device is used instead of a series stack, because the inner nodes of a} 940 -110 0 0 0.2 0.2 {}
+T {stack drive the operating point into gmin stepping.} 940 -90 0 0 0.2 0.2 {}
+
+T {WIRE LOADS} -20 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l87 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 0 630 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 200 570 0 0 {name=l89 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 200 630 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=l91 sig_type=std_logic lab=nres}
+C {lab_pin.sym} 400 630 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l93 sig_type=std_logic lab=nstart}
+C {lab_pin.sym} 600 630 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {estimated wire loads} 640 590 0 0 0.2 0.2 {}
