@@ -26,11 +26,15 @@ all: netlist
 
 netlist: $(NETLISTS)
 
+# xschem's exit status is not a verdict (it is non-zero on some clean runs), so the
+# netlist is judged by what it holds.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
-	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
-	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; exit 1; }
+	@rm -f $@
+	-PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@if grep -qi error build/netlist/$*.log; then cat build/netlist/$*.log; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist: $@ has no whole .subckt $*"; rm -f $@; exit 1; }
 
 # The benches load the channel through this copy of the top netlist: the OTA output
 # is a port of its own, for the loop probe, and a 0 V ammeter joins each

@@ -38,6 +38,11 @@ if guard
   echo "drop_xp_mv = $&drop_xp_mv"
   echo "drop_xm_mv = $&drop_xm_mv"
   echo "tail_vds_mv = $&tail_vds_mv"
+  * the larger displacement of the two inputs from the ends of their pseudo-resistors
+  let shift_p = abs(drop_xp_mv)
+  let shift_m = abs(drop_xm_mv)
+  let input_shift_mv = (shift_p + shift_m + abs(shift_p - shift_m)) / 2
+  echo "input_shift_mv = $&input_shift_mv"
   tran 10u 2m 0 10u
   meas tran out_end find v(out) at=2m
   meas tran vcm_end find v(vcm) at=2m

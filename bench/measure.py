@@ -129,7 +129,7 @@ def tone_figures(path, frequency, cycles):
 
 
 def distortion_figures(path, frequency, cycles, supply, count=9):
-    """THD of out, its margins to the rails at the peaks and its mean shift from vcm."""
+    """THD of out, its margins to the rails and its excursion from vcm at the peaks, and its mean shift."""
     data = read_columns(path, 3)
     _, (out, vcm) = uniform_cycles(data, frequency, cycles)
     levels = harmonics(out - np.mean(out), cycles, count)
@@ -138,6 +138,7 @@ def distortion_figures(path, frequency, cycles, supply, count=9):
     return {"thd_dbc": 20 * np.log10(np.sqrt(np.sum(levels[1:] ** 2)) / levels[0]),
             "out_top_margin_v": supply - np.max(out),
             "out_bottom_margin_v": np.min(out),
+            "out_excursion_mv": 1e3 * max(np.max(out - vcm), np.max(vcm - out)),
             "out_shift_mv": 1e3 * (np.mean(out) - np.mean(vcm))}
 
 

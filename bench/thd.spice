@@ -27,10 +27,11 @@ let guard = (ref_v gt 36m) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) 
 echo "op_guard_detail ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
 if guard
   * The feedback pseudo-resistor rectifies the output swing, so the mean output
-  * moves for a second or so; the distortion is taken from the last cycles.
-  tran 10u 1.2 0.5 10u
-  meas tran mean_early avg v(out) from=0.596 to=0.6
-  meas tran mean_late avg v(out) from=1.196 to=1.2
+  * moves for seconds at ss_cold; the distortion is taken from the last cycles,
+  * and the drift over the last second shows how far it has settled.
+  tran 10u 3 1.99 10u
+  meas tran mean_early avg v(out) from=1.996 to=2
+  meas tran mean_late avg v(out) from=2.996 to=3
   let out_drift_mv = 1e3 * (mean_late - mean_early)
   echo "out_drift_mv = $&out_drift_mv"
   set wr_singlescale

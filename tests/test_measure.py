@@ -127,6 +127,16 @@ def test_distortion_of_known_third_harmonic(tmp_path):
     assert figures["out_bottom_margin_v"] == pytest.approx(0.48, abs=0.005)
 
 
+@pytest.mark.parametrize("offset", [0.02, -0.03])
+def test_excursion_takes_the_larger_side_in_either_direction(tmp_path, offset):
+    time = np.linspace(0, 6e-3, 6 * 500 + 1)
+    out = 0.65 + offset + 0.1 * np.sin(2 * np.pi * 1e3 * time)
+    path = tmp_path / "distortion.txt"
+    write_columns(path, ["time", "v(out)", "v(vcm)"], [time, out, np.full_like(time, 0.65)])
+    figures = measure.distortion_figures(str(path), 1e3, 4, 1.2)
+    assert figures["out_excursion_mv"] == pytest.approx(1e3 * (0.1 + abs(offset)), abs=0.5)
+
+
 def test_short_record_fails(tmp_path):
     path = tmp_path / "tone.txt"
     tone_record(path, 12, cycles=1)

@@ -87,14 +87,14 @@ C {lab_pin.sym} 280 200 0 0 {name=l46 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 230 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {4 units of MB: 2.2 uA} 260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M7 l=40u w=2.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M7 l=40u w=5.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l49 sig_type=std_logic lab=y}
 C {lab_pin.sym} 680 200 0 0 {name=l50 sig_type=std_logic lab=y}
 C {lab_pin.sym} 720 230 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 200 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {L 40u: NMOS early voltage sets A0
-W/L 0.065: strong inversion, low gm for noise} 640 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M8 l=40u w=2.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+W/L 0.13: M8 clear of triode at the -0.12 V peak at ff_hot} 640 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M8 l=40u w=5.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 0 {name=l53 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1080 200 0 0 {name=l54 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1120 230 0 0 {name=l55 sig_type=std_logic lab=vss}
