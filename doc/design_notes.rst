@@ -106,3 +106,25 @@ The feedback pseudo-resistor rectifies the +-0.12 V swing of the 20 mVpp test, a
 output moves until its average current equals the input current again: +11 mV at tt, +39 mV
 at ff_hot and -49 mV at ss_cold after 3 s, where it still moves 7 mV/s (thd bench). The peaks
 then leave vcm +- 0.15 V at ss_cold and ff_hot, so the out_range row is open.
+
+Crossings
+---------
+
+Every channel bench was run once at the four process, supply and temperature crossings that
+the ranges allow (``make corners``, that is ``signoff sim`` with ``--at vdd`` and ``--at
+temp``). The passives follow the process corner there; passives against transistors was not
+run.
+
+=================== ======== ========= ========== ======== ========= ===========
+Crossing            Gain dB  f_high    THD dBc    PM deg   Excursion CMRR 50 Hz
+=================== ======== ========= ========== ======== ========= ===========
+ss, 1.08 V, 70 C    21.03    54.8 kHz  -52.7      67.3     168 mV    48.7 dB
+ss, 1.32 V, 70 C    21.24    86.8 kHz  -65.4      64.6     178 mV    76.8 dB
+ff, 1.32 V, 0 C     21.28    171 kHz   -64.6      57.5     178 mV    74.0 dB
+ff, 1.08 V, 70 C    21.20    180 kHz   -54.5      58.2     121 mV    76.2 dB
+=================== ======== ========= ========== ======== ========= ===========
+
+Every binding row holds there, and the reference settles within 1e-5 %. The output excursion
+misses 150 mV at three crossings, as at ss_cold and ff_hot. At ss, 1.08 V and 70 C the
+switch leakage lifts xp and xm 88 mV above vcm (dc bench), M1 is then close to triode, and
+the common-mode rejection of this one sample falls to 48.7 dB.
