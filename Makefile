@@ -1,5 +1,3 @@
-# cusp-exg channel
-
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

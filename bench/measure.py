@@ -1,5 +1,3 @@
-"""Figures that ngspice's own measures do not give, from the data a bench writes."""
-
 import argparse
 import os
 import sys
@@ -166,7 +164,7 @@ def settle_figures(path, ramp_end, wait, release, band):
 # COMMAND LINE
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="figures from the records a bench writes")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     commands = parser.add_subparsers(dest="command", required=True)
     loop = commands.add_parser("loop")

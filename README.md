@@ -34,8 +34,8 @@ part of the headroom plan and their incremental resistance n·UT/Ig sets the low
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), every block as transistors,
-in `signoff run signoff/channel.toml`, the run recorded in doc/design_review.rst. The
-worst corner is given where a row holds at every corner.
+in the `signoff run signoff/channel.toml` that `make test` runs, at tt, ss_cold and ff_hot.
+Where a row holds at every corner, the worst corner is named.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
