@@ -1,3 +1,10 @@
+* CHANNEL
+* The probed copy of the top netlist: the OTA output is the port ota_out, joined to out
+* here by the loop probe's voltage source.
+.include build/netlist/cusp_exg_probed.spice
+xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
+vprobe out ota_out dc 0 ac {probe_v}
+
 * ELECTRODES
 * Each lead is 51 kohm in parallel with 47 nF behind a 300 mV half-cell offset.
 * The leads carry opposite offsets, so inp sits near 0.95 V and inn near 0.35 V.

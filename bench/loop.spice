@@ -1,5 +1,4 @@
 * cusp-exg loop: loop gain at the OTA output by double injection, in every loop state
-.include build/netlist/cusp_exg_probed.spice
 .include bench/fixture.spice
 .param electrode_noise=1 adc_r=1k body_ac=0 settle_high=1 probe_v=1 probe_i=0
 
@@ -13,10 +12,8 @@ vsig_p psig body dc 0
 vsig_n nsig body dc 0
 
 * PROBE
-* Voltage injection in series with the OTA output, current injection into its
-* driving side; the two runs give the return ratio of the closed loop.
-xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
-vprobe out ota_out dc 0 ac {probe_v}
+* The fixture's vprobe injects voltage in series with the OTA output and iprobe
+* injects current into its driving side; the two runs give the return ratio.
 iprobe 0 ota_out dc 0 ac {probe_i}
 .nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 

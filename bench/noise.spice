@@ -1,8 +1,7 @@
 * cusp-exg noise: input-referred noise from 0.5 Hz to 10 kHz
-.include build/netlist/cusp_exg_probed.spice
 .include bench/fixture.spice
 * The electrode resistors are noiseless here, so the figure is the channel's own.
-.param electrode_noise=0 adc_r=1k body_ac=0
+.param electrode_noise=0 adc_r=1k body_ac=0 probe_v=0
 
 * SUPPLIES AND FEEDS
 vsupply vdd_src 0 dc {vdd}
@@ -13,8 +12,6 @@ vsettle settle_src 0 dc {vdd}
 vsig_p psig body dc 0 ac 0.5
 vsig_n nsig body dc 0 ac -0.5
 
-xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
-vprobe out ota_out dc 0
 .nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control

@@ -1,7 +1,6 @@
 * cusp-exg release: gain just after settle_n is released, inputs still at vcm
-.include build/netlist/cusp_exg_probed.spice
 .include bench/fixture.spice
-.param electrode_noise=1 adc_r=1k body_ac=0
+.param electrode_noise=1 adc_r=1k body_ac=0 probe_v=0
 
 * SUPPLIES AND FEEDS
 * settle_n starts low, so the operating point has xp at vcm and xm at out, and
@@ -14,15 +13,13 @@ vsettle settle_src 0 dc 0 pwl(0 0 200u 0 201u {vdd})
 vsig_p psig body dc 0 sin(0 0.5m 1k)
 vsig_n nsig body dc 0 sin(0 -0.5m 1k)
 
-xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
-vprobe out ota_out dc 0
 .nodeset v(xdut.xp)=0.65 v(xdut.xm)=0.65 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1
 * A transient operating point need not be a DC solution here, so it is switched off.
 optran 1 1 1 0 0 0
-option method=gear reltol=1e-4
+option method=gear
 op
 let ref_v = v(xdut.xref.nres)
 let guard = (ref_v gt 36m) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)

@@ -1,7 +1,6 @@
 * cusp-exg startup: supply ramp, reference settling and output settling after settle_n
-.include build/netlist/cusp_exg_probed.spice
 .include bench/fixture.spice
-.param electrode_noise=1 adc_r=1k body_ac=0
+.param electrode_noise=1 adc_r=1k body_ac=0 probe_v=0
 
 * SUPPLIES AND FEEDS
 * vdd ramps from 0 in 10 us through 1 ohm; settle_n is held low until 100 us
@@ -14,14 +13,12 @@ vsettle settle_src 0 dc 0 pwl(0 0 100u 0 101u {vdd})
 vsig_p psig body dc 0
 vsig_n nsig body dc 0
 
-xdut vdd 0 inp inn vcm settle_n out ota_out cusp_exg_probed
-vprobe out ota_out dc 0
 
 .control
 set num_threads=1
 * A transient operating point need not be a DC solution here, so it is switched off.
 optran 1 1 1 0 0 0
-option method=gear reltol=1e-4
+option method=gear
 * The operating point at t = 0 is the unpowered channel with the electrodes on.
 tran 0.1u 2m 0 1u
 let ref_v = v(xdut.xref.nres)

@@ -88,7 +88,7 @@ Resulting gain                       20.93 to 21.63    21.19 to 21.26 dB
 
 The OTA's A0 is 50.8 dB at tt (ota_open), a little under the 51.4 dB the budget set, and the
 gain error follows. The ratio mismatch is 1.7e-3 to 2.7e-3 sigma over 20 seeds (caps_mismatch);
-the channel's gain over 20 mismatch samples lies within 21.231 and 21.248 dB at 3 sigma.
+the channel's gain over 20 mismatch samples lies within 21.232 and 21.247 dB at 3 sigma.
 
 Power
 -----

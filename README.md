@@ -51,9 +51,9 @@ Where a row holds at every corner, the worst corner is named.
 | Gain just after settle_n release | 20.0 to 22.0 dB | 21.15 dB | ff_hot |
 | Output excursion at the 20 mVpp peaks | at most 150 mV | 163 mV, **open** | ss_cold |
 | Model against transistors | within 0.3 dB | not built, **open** | |
-| Lower -3 dB frequency (stretch) | at most 1 Hz | 0.023 to 14.6 Hz | ff_hot |
-| Output offset, 3 sigma over mismatch (stretch) | none | -29 to +16 mV | tt |
-| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 71 dB least | tt |
+| Lower -3 dB frequency (stretch) | at most 1 Hz | 0.024 to 14.6 Hz | ff_hot |
+| Output offset, 3 sigma over mismatch (stretch) | none | -28 to +11 mV | tt |
+| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 73 dB least | tt |
 
 ## Use
 
