@@ -12,7 +12,7 @@ vsettle settle_src 0 dc {vdd}
 vsig_p psig body dc 0 ac 0.5
 vsig_n nsig body dc 0 ac -0.5
 
-.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
+.nodeset v(xdut.xp)=0.48 v(xdut.xm)=0.48 v(out)=0.50 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1
@@ -23,7 +23,7 @@ let ref_v = v(xdut.xref.nres)
 let guard = (ref_v gt 36m) & (abs(v(xdut.xm) - v(xdut.xp)) lt 5m) & (abs(v(out) - v(vcm)) lt 0.15)
 echo "op_guard_detail ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out) vcm $&v(vcm)"
 if guard
-  ac dec 20 0.01 10meg
+  ac dec 20 0.001 10meg
   meas ac gain_db find vdb(out) at=1k
   let cut = gain_db - 3
   meas ac f_high_hz when vdb(out)=cut fall=last

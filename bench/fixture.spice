@@ -7,7 +7,7 @@ vprobe out ota_out dc 0 ac {probe_v}
 
 * ELECTRODES
 * Each lead is 51 kohm in parallel with 47 nF behind a 300 mV half-cell offset.
-* The leads carry opposite offsets, so inp sits near 0.95 V and inn near 0.35 V.
+* The leads carry opposite offsets, so inp sits near 0.80 V and inn near 0.20 V.
 voffset_p lead_p psig dc 0.3
 relectrode_p lead_p inp 51k noisy={electrode_noise}
 celectrode_p lead_p inp 47n
@@ -16,14 +16,14 @@ relectrode_n lead_n inn 51k noisy={electrode_noise}
 celectrode_n lead_n inn 47n
 
 * BODY
-* Right-leg drive at 0.95 V behind its electrode's -300 mV offset holds the body at 0.65 V.
+* Right-leg drive at 0.80 V behind its electrode's -300 mV offset holds the body at 0.50 V.
 voffset_b lead_b body_src dc -0.3
 relectrode_b lead_b body 51k noisy={electrode_noise}
 celectrode_b lead_b body 47n
 
 * REFERENCE AND CONTROL FEEDS
-vbody body_src 0 dc 0.95 ac {body_ac}
-vvcm vcm_src 0 dc 0.65
+vbody body_src 0 dc 0.80 ac {body_ac}
+vvcm vcm_src 0 dc 0.50
 rvcm vcm_src vcm 10k
 rsettle settle_src settle_n 10k
 

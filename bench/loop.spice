@@ -15,7 +15,7 @@ vsig_n nsig body dc 0
 * The fixture's vprobe injects voltage in series with the OTA output and iprobe
 * injects current into its driving side; the two runs give the return ratio.
 iprobe 0 ota_out dc 0 ac {probe_i}
-.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
+.nodeset v(xdut.xp)=0.48 v(xdut.xm)=0.48 v(out)=0.50 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1

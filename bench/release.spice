@@ -13,7 +13,7 @@ vsettle settle_src 0 dc 0 pwl(0 0 200u 0 201u {vdd})
 vsig_p psig body dc 0 sin(0 0.5m 1k)
 vsig_n nsig body dc 0 sin(0 -0.5m 1k)
 
-.nodeset v(xdut.xp)=0.65 v(xdut.xm)=0.65 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
+.nodeset v(xdut.xp)=0.50 v(xdut.xm)=0.50 v(out)=0.50 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ vsettle settle_src 0 dc {vdd}
 vsig_p psig body dc 0 sin(0 0.5m 1k)
 vsig_n nsig body dc 0 sin(0 -0.5m 1k)
 
-.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
+.nodeset v(xdut.xp)=0.48 v(xdut.xm)=0.48 v(out)=0.50 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1

@@ -12,51 +12,51 @@ C {iopin.sym} -400 -380 0 0 {name=p4 lab=minus}
 C {iopin.sym} -400 -340 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=ibias}
 T {PMOS LOADS AND MIRRORS} 260 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M3 l=7.5u w=22.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M3 l=20u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -400 0 0 {name=l2 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 320 -370 0 0 {name=l3 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 320 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {L 7.5u: flicker against the x1 pole at ff_hot
-W/L 3: M1 keeps 0.05 V at CM 0.65 V, ss_cold} 240 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M5 l=7.5u w=45u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 20u: load flicker falls as 1/L2
+W/L 0.75: x1 high enough for M1 at 1.08 V, 70 C} 240 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M5 l=20u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -400 0 0 {name=l6 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 520 -370 0 0 {name=l7 sig_type=std_logic lab=y}
 C {lab_pin.sym} 520 -400 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {2 units of M3: 1:2} 460 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=M4 l=7.5u w=22.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=M4 l=20u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -400 0 0 {name=l10 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 920 -370 0 0 {name=l11 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 920 -400 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {as M3} 860 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=M6 l=7.5u w=45u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=M6 l=20u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 -400 0 0 {name=l14 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1120 -370 0 0 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1120 -400 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {2 units of M4: 1:2} 1060 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MD5 l=7.5u w=11.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MD5 l=20u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 -400 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -370 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -400 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MD6 l=7.5u w=11.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MD6 l=20u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 -400 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -400 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {dummies, off: row ends} 1260 -340 0 0 0.2 0.2 {}
 T {INPUT PAIR} 460 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M1 l=1.5u w=100u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M1 l=1.5u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=minus}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {150 um2: flicker against gate shot noise
-L 1.5u: VGS low for tunnelling, high for M1 headroom} 440 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M2 l=1.5u w=100u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {450 um2: pair flicker against gate shot noise
+L 1.5u: low VGS keeps the channel tunnelling down} 440 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M2 l=1.5u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 0 {name=l29 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 880 -100 0 0 {name=l30 sig_type=std_logic lab=plus}
 C {lab_pin.sym} 920 -70 0 0 {name=l31 sig_type=std_logic lab=tail}
@@ -87,41 +87,27 @@ C {lab_pin.sym} 280 200 0 0 {name=l46 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 230 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {4 units of MB: 2.2 uA} 260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M7 l=40u w=5.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M7 l=40u w=10.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l49 sig_type=std_logic lab=y}
 C {lab_pin.sym} 680 200 0 0 {name=l50 sig_type=std_logic lab=y}
 C {lab_pin.sym} 720 230 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 200 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {L 40u: NMOS early voltage sets A0
-W/L 0.13: M8 clear of triode at the -0.12 V peak at ff_hot} 640 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M8 l=40u w=5.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+W/L 0.26: M8 clear of triode at the -0.12 V peak at ff_hot} 640 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M8 l=40u w=10.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 0 {name=l53 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1080 200 0 0 {name=l54 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1120 230 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 200 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {as M7} 1060 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MD3 l=40u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MD3 l=40u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 200 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 230 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 200 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MD4 l=40u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MD4 l=40u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 230 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {dummies, off: beside the ABBA group} 1260 260 0 0 0.2 0.2 {}
-T {WIRE LOADS} 60 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 470 0 0 {name=l65 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 100 530 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 470 0 0 {name=l67 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 300 530 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 470 0 0 {name=l69 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 500 530 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 500 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 470 0 0 {name=l71 sig_type=std_logic lab=y}
-C {lab_pin.sym} 700 530 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {5 fF: estimated routing} 60 560 0 0 0.2 0.2 {}

@@ -5,33 +5,51 @@ V {}
 S {}
 E {}
 T {PSEUDO-RESISTOR} -60 -140 0 0 0.4 0.4 {}
-T {SETTLE SWITCH} 540 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=16u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=b}
-T {Forward for current from b into a.
-L 16u at W 0.15u: I0 low enough for
-the band edge at ff_hot, drop at ss_cold
-still within 0.25 V. Well on b removes
-the body effect of the supply.} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=16u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=b}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=b}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=a}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=b}
-T {Reverse twin of M1, same size
-for a symmetric I-V} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=a}
-C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=settle_n}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=b}
-C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {L 0.13u, W 2u: Ron near 10 kohm at
-ss_cold. Wider leaks more from the gate
-overlap into a at ff_hot. Drain (inner
-diffusion of ng 2) on a for less junction.} 540 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l5 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 170 0 0 {name=l7 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M3 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 30 0 0 {name=l9 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 280 0 0 0 {name=l10 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 320 -30 0 0 {name=l11 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 320 0 0 0 {name=l12 sig_type=std_logic lab=n2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=M4 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 230 0 0 {name=l13 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 280 200 0 0 {name=l14 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 320 170 0 0 {name=l15 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 320 200 0 0 {name=l16 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M5 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l17 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 620 -30 0 0 {name=l19 sig_type=std_logic lab=b}
+C {lab_pin.sym} 620 0 0 0 {name=l20 sig_type=std_logic lab=b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M6 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 230 0 0 {name=l21 sig_type=std_logic lab=b}
+C {lab_pin.sym} 580 200 0 0 {name=l22 sig_type=std_logic lab=b}
+C {lab_pin.sym} 620 170 0 0 {name=l23 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 620 200 0 0 {name=l24 sig_type=std_logic lab=n2}
+T {Three anti-parallel pairs in series: each pair sees a third of the
+output swing, which keeps the rectified shift of the mean output small.
+L 0.3u: I0 high enough that the drop at ss_cold stays near 0.1 V and the
+two drops match; shorter raises the band edge and noise at tt.
+Each well on its device's source, so both directions are alike.} -60 300 0 0 0.2 0.2 {}
+T {SETTLE SWITCH} 960 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M7 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 30 0 0 {name=l25 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1000 0 0 0 {name=l26 sig_type=std_logic lab=settle_n}
+C {lab_pin.sym} 1040 -30 0 0 {name=l27 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1040 0 0 0 {name=l28 sig_type=std_logic lab=b}
+T {0.15u/4u: Ron of megohms, so the loop with settle_n low keeps its
+phase margin, and low enough to settle xp and xm within 100 us at ss_cold.
+Well on b: no junction leakage into a. Narrow for little gate-overlap
+tunnelling into a.} 960 50 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=a}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=b}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=settle_n}

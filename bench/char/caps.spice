@@ -2,7 +2,7 @@ cusp_caps capacitor values and ratio from ac runs
 
 .include corner.spice
 .include "../../netlist/cusp_caps.spice"
-.param vcm=0.65
+.param vcm=0.50
 
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}

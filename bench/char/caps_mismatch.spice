@@ -2,7 +2,7 @@ cusp_caps ratio mismatch over 20 fixed seeds
 
 .include corner.spice
 .include "../../netlist/cusp_caps.spice"
-.param vcm=0.65
+.param vcm=0.50
 
 vinp inp 0 {vcm} ac 1
 vinn inn 0 {vcm} ac 1

@@ -2,7 +2,7 @@ cusp_ota open loop into the channel load
 .include corner.spice
 .include "../../netlist/cusp_ota.spice"
 
-.param cm=0.57 level=0.65
+.param cm=0.50 level=0.50
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -28,13 +28,13 @@ cminus minus 0 1
 set num_threads=1
 setplot const
 let levels = vector(3)
-let levels[0] = 0.45
-let levels[1] = 0.65
-let levels[2] = 0.85
+let levels[0] = 0.35
+let levels[1] = 0.50
+let levels[2] = 0.65
 let modes = vector(4)
 let modes[0] = 0.40
 let modes[1] = 0.50
-let modes[2] = 0.57
+let modes[2] = 0.55
 let modes[3] = 0.65
 
 echo "figures cm_v out_v a0_db ugf_khz phase_ugf_deg pole_x1_khz pole_x2_khz pole_y_khz noise_uvrms iota_ua vsd_source_v"
@@ -72,10 +72,10 @@ while i < 4
     let gate_plus = (@n.xota.xm2.nsg13_lv_nmos[igs] + @n.xota.xm2.nsg13_lv_nmos[igd] + @n.xota.xm2.nsg13_lv_nmos[igb]) * 1e12
     let drain_pair = v(xota.x2)
 
-    * Gate shot noise of both sides is referred to the input through the 40 pF input capacitor of the channel.
+    * Gate shot noise of both sides is referred to the input through the 80 pF input capacitor of the channel.
     * The noise analysis below cannot show it, because ideal sources drive both gates.
     let shot_density = @n.xota.xm1.nsg13_lv_nmos[sigs] + @n.xota.xm1.nsg13_lv_nmos[sigd] + @n.xota.xm2.nsg13_lv_nmos[sigs] + @n.xota.xm2.nsg13_lv_nmos[sigd]
-    let shot = sqrt(shot_density * (1 / 0.5 - 1 / 1e4) / (4 * pi^2 * 40e-12^2)) * 1e6
+    let shot = sqrt(shot_density * (1 / 0.5 - 1 / 1e4) / (4 * pi^2 * 80e-12^2)) * 1e6
     echo "gate_pa $&cm_now $&level_now $&gate_plus $&gate_minus $&drain_pair $&shot"
     echo "margin_v $&cm_now $&level_now $&m0 $&m1 $&m2 $&m3 $&m4 $&m5 $&m6 $&m7 $&m8 $&mb"
 

@@ -13,8 +13,8 @@ isource s 0 1.1u
 .control
 set num_threads=1
 
-* Gate shot noise of both sides is referred to the input through the 40 pF input capacitor of the channel.
-let input_capacitance = 40e-12
+* Gate shot noise of both sides is referred to the input through the 80 pF input capacitor of the channel.
+let input_capacitance = 80e-12
 
 let areas = vector(5)
 let areas[0] = 50

@@ -1,9 +1,9 @@
-cusp_pseudo dc current-voltage curve around b = 0.65 V
+cusp_pseudo dc current-voltage curve around b = 0.50 V
 
 .include corner.spice
 .include "../../netlist/cusp_pseudo.spice"
 .option gmin=1e-18
-.param vcm=0.65 cf=3.33p
+.param vcm=0.50 cf=6.67p
 
 vdd vdd 0 {vdd}
 vb b 0 {vcm}
@@ -27,9 +27,9 @@ let ig_list[2] = 2e-12
 let ig_list[3] = 5e-12
 
 let i_zero = -1
-meas dc i_zero find ia at=0.65
+meas dc i_zero find ia at=0.50
 let g_zero = -1
-meas dc g_zero find g at=0.65
+meas dc g_zero find g at=0.50
 let i0 = g_zero * ut / 2
 echo "current into a at a = b (A)"
 print i_zero
@@ -47,9 +47,9 @@ repeat 4
   else
     let g_ig = -1
     meas dc g_ig find g when ia=$&ig
-    let drop = 0.65 - va_ig
+    let drop = 0.50 - va_ig
     let r_ig = 1 / g_ig
-    let f_low = g_ig / (2 * pi * 3.33e-12)
+    let f_low = g_ig / (2 * pi * 6.67e-12)
     echo "ig = $&ig A: drop = $&drop V, r = $&r_ig ohm, f_low = $&f_low Hz"
   end
   let k = k + 1

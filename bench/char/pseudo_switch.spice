@@ -3,7 +3,7 @@ cusp_pseudo settle switch on-resistance, off leakage and capacitance on a
 .include corner.spice
 .include "../../netlist/cusp_pseudo.spice"
 .option gmin=1e-18
-.param vcm=0.65
+.param vcm=0.50
 
 vdd vdd 0 {vdd}
 
@@ -22,17 +22,17 @@ xoff aoff boff settle_n vdd cusp_pseudo
 set num_threads=1
 
 * ON RESISTANCE
-dc vaon 0.649 0.651 0.001
+dc vaon 0.499 0.501 0.001
 let ia = i(vaon)
 let r_on = 0.002 / (ia[0] - ia[2])
-echo "settle_n = 0, a = b = 0.65 V (ohm)"
+echo "settle_n = 0, a = b = 0.50 V (ohm)"
 print r_on
 
 * OFF LEAKAGE
 op
 let ia_off = i(vaoff)
 let ig_settle = -i(vsettle)
-echo "settle_n = vdd, a = b = 0.65 V, current into a and into settle_n (A)"
+echo "settle_n = vdd, a = b = 0.50 V, current into a and into settle_n (A)"
 print ia_off ig_settle
 
 * OFF CAPACITANCE ON A
