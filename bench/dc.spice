@@ -1,4 +1,4 @@
-* cusp-exg dc: output offset, gate current and drop on xp and xm, tail headroom
+* cusp-exg dc: output offset, gate current and drop on xp and xm, tail and pair headroom
 .include bench/fixture.spice
 .param electrode_noise=1 adc_r=1k body_ac=0 probe_v=0
 
@@ -13,7 +13,7 @@ vsig_n nsig body dc 0
 
 * The probed netlist has an ammeter between each pseudo-resistor and its OTA
 * input; at DC each carries exactly the gate current of that input.
-.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
+.nodeset v(xdut.xp)=0.48 v(xdut.xm)=0.48 v(out)=0.50 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1
@@ -30,11 +30,15 @@ if guard
   let drop_xp_mv = 1e3 * (v(vcm) - v(xdut.xp))
   let drop_xm_mv = 1e3 * (v(out) - v(xdut.xm))
   let tail_vds_mv = 1e3 * v(xdut.xota.tail)
+  let vds_minus = v(xdut.xota.x1) - v(xdut.xota.tail)
+  let vds_plus = v(xdut.xota.x2) - v(xdut.xota.tail)
+  let pair_vds_mv = 1e3 * (vds_minus + vds_plus - abs(vds_minus - vds_plus)) / 2
   echo "ig_xp_pa = $&ig_xp_pa"
   echo "ig_xm_pa = $&ig_xm_pa"
   echo "drop_xp_mv = $&drop_xp_mv"
   echo "drop_xm_mv = $&drop_xm_mv"
   echo "tail_vds_mv = $&tail_vds_mv"
+  echo "pair_vds_mv = $&pair_vds_mv"
   * the larger displacement of the two inputs from the ends of their pseudo-resistors
   let shift_p = abs(drop_xp_mv)
   let shift_m = abs(drop_xm_mv)

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -142,23 +143,118 @@ def distortion_figures(path, frequency, cycles, supply, count=9):
 
 # START-UP
 
-def settle_figures(path, ramp_end, wait, release, band):
-    """Reference error after the ramp and the output's settling after release."""
+def settling_time(time, deviation, band, start):
+    """Time from start until deviation enters band for the last time, interpolated."""
+    if deviation[-1] > band:
+        raise MeasureError("never settles within the band")
+    first = max(int(np.searchsorted(time, start)) - 1, 0)
+    outside = np.nonzero(deviation[first:] > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = first + outside[-1]
+    share = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
+    entry = time[last] + share * (time[last + 1] - time[last])
+    return max(entry - start, 0.0)
+
+
+def ramp_figures(path, ramp_end, wait, release, band, reference_min):
+    """Reference error after the supply ramp and the output's settling after release."""
     data = read_columns(path, 4)
     time, reference, out, vcm = data.T
     if time[-1] <= release or time[0] > ramp_end + wait:
-        raise MeasureError("the record does not span the ramp and the release")
+        raise MeasureError(f"{path}: the record does not span the ramp and the release")
     final = reference[-1]
-    if final <= 0:
-        raise MeasureError("the reference never started")
+    if final <= 0 or final < reference_min:
+        raise MeasureError(f"{path}: the reference ends at {1e3 * final:.3g} mV, "
+                           f"below {1e3 * reference_min:.3g} mV, so it never started")
     error = abs(np.interp(ramp_end + wait, time, reference) - final) / final * 100
-    deviation = np.abs(out - vcm)
-    if deviation[-1] > band:
-        raise MeasureError("out never settles within the band of vcm")
-    after = time > release
-    outside = np.nonzero(after & (deviation > band))[0]
-    settle = 0.0 if outside.size == 0 else time[min(outside[-1] + 1, len(time) - 1)] - release
-    return {"settle_pct": error, "out_settle_ms": 1e3 * settle}
+    try:
+        settle = settling_time(time, np.abs(out - vcm), band, release)
+    except MeasureError:
+        raise MeasureError(f"{path}: out never settles within the band of vcm") from None
+    return {"ref_final_mv": 1e3 * final, "settle_ramp_pct": error, "out_settle_ms": 1e3 * settle}
+
+
+def zero_start_figures(path, final, hold_end, wait, reference_band, held_limit=50.0):
+    """Reference error after the core is released from zero current, against the ramp's final value."""
+    data = read_columns(path, 2)
+    time, reference = data.T
+    if time[0] > hold_end or time[-1] <= hold_end + wait:
+        raise MeasureError(f"{path}: the record does not span the hold and the wait after it")
+    held = np.interp(hold_end, time, reference) / final * 100
+    if held > held_limit:
+        raise MeasureError(f"{path}: the reference is at {held:.3g} % of its final value when the hold "
+                           "ends, so the core was not held at zero current")
+    deviation = np.abs(reference - final) / final * 100
+    try:
+        settle = settling_time(time, deviation, reference_band, hold_end)
+    except MeasureError:
+        raise MeasureError(f"{path}: the reference ends {deviation[-1]:.3g} % from its final value, "
+                           "so it never started from zero current") from None
+    error = abs(np.interp(hold_end + wait, time, reference) - final) / final * 100
+    return {"zero_held_pct": held, "settle_zero_pct": error, "zero_settle_us": 1e6 * settle}
+
+
+def settle_figures(ramp_path, zero_path, ramp_end, hold_end, wait, release, band, reference_min,
+                   reference_band=2.0):
+    """Both start-up cases; settle_pct is the worse reference error of the two."""
+    figures = ramp_figures(ramp_path, ramp_end, wait, release, band, reference_min)
+    final = figures["ref_final_mv"] / 1e3
+    figures.update(zero_start_figures(zero_path, final, hold_end, wait, reference_band))
+    figures["settle_pct"] = max(figures["settle_ramp_pct"], figures["settle_zero_pct"])
+    return figures
+
+
+# NOISE BY DEVICE
+
+NOISE_GROUPS = [
+    ("pair", r"\.xota\.xm[12]\."),
+    ("loads", r"\.xota\.xm[3-6]\."),
+    ("output_mirror", r"\.xota\.xm[78]\."),
+    ("tail", r"\.xota\.xm[0b]\."),
+    ("ota", r"\.xota\."),
+    ("pseudo", r"\.xpseudo_[pm]\."),
+    ("reference", r"\.xref\."),
+]
+
+
+def read_noise_summary(path):
+    """The integrated noise plot that ngspice writes as an ASCII raw file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (the bench wrote no noise summary)")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [re.sub(r"^v\((.*)\)$", r"\1", lines[start + index].split()[1]) for index in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+        numbers = [float(value) for value in values[1:]]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ASCII raw file of one point") from None
+    if len(numbers) != count:
+        raise MeasureError(f"{path}: {len(numbers)} values for {count} variables")
+    return dict(zip(names, numbers))
+
+
+def noise_split(path):
+    """Input-referred noise of each group of MOS devices, in uVrms."""
+    summary = read_noise_summary(path)
+    gain = summary.get("midband_gain")
+    total = summary.get("onoise_total")
+    if not gain or total is None:
+        raise MeasureError(f"{path}: no midband_gain or onoise_total")
+    devices = {name: value for name, value in summary.items()
+               if re.fullmatch(r"onoise_total_.*\.[np]sg13_lv_[np]mos", name)}
+    if not devices:
+        raise MeasureError(f"{path}: no device in the noise summary")
+    figures = {}
+    for group, pattern in NOISE_GROUPS:
+        members = [value for name, value in devices.items() if re.search(pattern, name)]
+        if members:
+            figures[f"noise_{group}_uvrms"] = 1e6 * np.sqrt(np.sum(np.square(members))) / gain
+    figures["noise_total_uvrms"] = 1e6 * total / gain
+    return figures
 
 
 # COMMAND LINE
@@ -178,12 +274,18 @@ def main(arguments=None):
     distortion.add_argument("--frequency", type=float, default=1e3)
     distortion.add_argument("--cycles", type=int, default=4)
     distortion.add_argument("--supply", type=float, default=None)
+    split = commands.add_parser("noise-split")
+    split.add_argument("file")
     settle = commands.add_parser("settle")
     settle.add_argument("file")
+    settle.add_argument("zero_file")
     settle.add_argument("--ramp-end", type=float, default=10e-6)
+    settle.add_argument("--hold-end", type=float, default=10e-6)
     settle.add_argument("--wait", type=float, default=50e-6)
     settle.add_argument("--release", type=float, default=100e-6)
     settle.add_argument("--band", type=float, default=10e-3)
+    settle.add_argument("--reference-min", type=float, required=True)
+    settle.add_argument("--reference-band", type=float, default=2.0)
     options = parser.parse_args(arguments)
 
     try:
@@ -199,9 +301,13 @@ def main(arguments=None):
                 supply = float(os.environ["SIGNOFF_VDD"])
             figures = distortion_figures(os.path.join(options.dir, options.file), options.frequency,
                                          options.cycles, supply)
+        elif options.command == "noise-split":
+            figures = noise_split(os.path.join(options.dir, options.file))
         else:
-            figures = settle_figures(os.path.join(options.dir, options.file), options.ramp_end,
-                                     options.wait, options.release, options.band)
+            figures = settle_figures(os.path.join(options.dir, options.file),
+                                     os.path.join(options.dir, options.zero_file), options.ramp_end,
+                                     options.hold_end, options.wait, options.release, options.band,
+                                     options.reference_min, options.reference_band)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

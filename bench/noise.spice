@@ -12,7 +12,7 @@ vsettle settle_src 0 dc {vdd}
 vsig_p psig body dc 0 ac 0.5
 vsig_n nsig body dc 0 ac -0.5
 
-.nodeset v(xdut.xp)=0.57 v(xdut.xm)=0.57 v(out)=0.65 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
+.nodeset v(xdut.xp)=0.48 v(xdut.xm)=0.48 v(out)=0.50 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
 .control
 set num_threads=1
@@ -26,9 +26,12 @@ if guard
   ac lin 1 1k 1k
   let midband = mag(v(out))
   set midband = "$&midband"
-  noise v(out) vsig_p dec 20 0.5 10k
+  noise v(out) vsig_p dec 20 0.5 10k 1
   setplot noise2
   let vn_uvrms = 1e6 * onoise_total / $midband
+  let midband_gain = $midband
+  set filetype=ascii
+  write noise_devices.raw
   echo "vn_uvrms = $&vn_uvrms"
   setplot noise1
   set wr_singlescale

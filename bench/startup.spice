@@ -3,15 +3,25 @@
 .param electrode_noise=1 adc_r=1k body_ac=0 probe_v=0
 
 * SUPPLIES AND FEEDS
-* vdd ramps from 0 in 10 us through 1 ohm; settle_n is held low until 100 us
+* vdd ramps from 0 in 10 us through 1 ohm; settle_n is held low until 500 us
 * and then follows vdd with a 1 us edge.
 vsupply vdd_src 0 dc 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
-vsettle settle_src 0 dc 0 pwl(0 0 100u 0 101u {vdd})
+vsettle settle_src 0 dc 0 pwl(0 0 500u 0 501u {vdd})
 
 * SIGNAL
 vsig_p psig body dc 0
 vsig_n nsig body dc 0
+
+* ZERO-CURRENT HOLD
+* In the second case nbias is held at vss and pbias at vdd until the ramp ends, through a
+* conductance of v(hold) siemens on each, which is exactly zero while vhold is at 0 V.
+* An .ic would hold the core only in the operating point at t = 0, before the supply rises,
+* and a slow ramp leaves the start to the corner's leakage, so neither would keep the core
+* at zero for the whole ramp. The sources reach the core's nets by their flattened names.
+vhold hold 0 dc 0 pwl(0 0)
+bhold_n xdut.xref.nbias 0 i = v(hold) * v(xdut.xref.nbias)
+bhold_p vdd xdut.xref.pbias i = v(hold) * (v(vdd) - v(xdut.xref.pbias))
 
 
 .control
@@ -19,14 +29,24 @@ set num_threads=1
 * A transient operating point need not be a DC solution here, so it is switched off.
 optran 1 1 1 0 0 0
 option method=gear
-* The operating point at t = 0 is the unpowered channel with the electrodes on.
-tran 0.1u 2m 0 1u
-let ref_v = v(xdut.xref.nres)
-meas tran ref_end find ref_v at=2m
-echo "reference at the end $&ref_end"
+save v(xdut.xref.nres) v(out) v(vcm)
 set wr_singlescale
 set wr_vecnames
+
+* RAMP
+* The operating point at t = 0 is the unpowered channel with the electrodes on.
+tran 0.1u 2.5m 0 1u
+let ref_v = v(xdut.xref.nres)
 linearize
 wrdata startup.txt ref_v v(out) v(vcm)
+
+* FROM ZERO CURRENT
+* The hold is released over 100 ns at the end of the ramp. The record keeps the simulator's
+* own time points, because the start takes about 1 us and the ramp's 0.1 us grid is too coarse.
+alter @vhold[dc] = 1
+alter @vhold[pwl] = [ 0 1 10u 1 10.1u 0 ]
+tran 0.1u 2.5m 0 1u
+let ref_v = v(xdut.xref.nres)
+wrdata startup_zero.txt ref_v
 .endc
 .end

@@ -162,36 +162,157 @@ def test_wrong_column_count_fails(tmp_path):
 
 # START-UP
 
+FINAL = 0.07
+
+
 def startup_record(path, start, tau, out_kick=0.0):
     time = np.linspace(0, 2e-3, 20001)
-    reference = np.where(time < 10e-6, 0, 0.3 * (1 - (1 - start) * np.exp(-(time - 10e-6) / tau)))
+    reference = np.where(time < 10e-6, 0, FINAL * (1 - (1 - start) * np.exp(-(time - 10e-6) / tau)))
     out = 0.65 + out_kick * np.exp(-(time - 101e-6) / 50e-6) * (time > 101e-6)
     write_columns(path, ["time", "ref_v", "v(out)", "v(vcm)"], [time, reference, out, np.full_like(time, 0.65)])
 
 
+def zero_record(path, start, tau, held=0.002, final=FINAL):
+    # Uneven steps, as the simulator writes them: fine after the hold, coarse later.
+    time = np.unique(np.concatenate([np.linspace(0, 10e-6, 11), np.linspace(10e-6, 100e-6, 9001),
+                                     np.linspace(100e-6, 2e-3, 1901)]))
+    rise = final * (1 - (1 - start) * np.exp(-(time - 10e-6) / tau))
+    reference = np.where(time <= 10e-6, held, rise)
+    write_columns(path, ["time", "ref_v"], [time, reference])
+
+
+def both_records(folder, ramp_tau=5e-6, zero_start=0.0, zero_tau=3e-6, out_kick=0.0):
+    startup_record(folder / "startup.txt", 0.0, ramp_tau, out_kick)
+    zero_record(folder / "startup_zero.txt", zero_start, zero_tau)
+    return str(folder / "startup.txt"), str(folder / "startup_zero.txt")
+
+
+def settle(folder, reference_min=0.035):
+    ramp, zero = str(folder / "startup.txt"), str(folder / "startup_zero.txt")
+    return measure.settle_figures(ramp, zero, 10e-6, 10e-6, 50e-6, 101e-6, 10e-3, reference_min)
+
+
 @pytest.mark.parametrize("start", [0.0, 2.0])
 def test_reference_error_is_a_magnitude_from_either_side(tmp_path, start):
-    path = tmp_path / "startup.txt"
-    startup_record(path, start, 20e-6)
-    figures = measure.settle_figures(str(path), 10e-6, 50e-6, 101e-6, 10e-3)
-    assert figures["settle_pct"] == pytest.approx(100 * np.exp(-50 / 20), rel=0.02)
+    startup_record(tmp_path / "startup.txt", start, 20e-6)
+    zero_record(tmp_path / "startup_zero.txt", 0.0, 3e-6)
+    figures = settle(tmp_path)
+    assert figures["settle_ramp_pct"] == pytest.approx(100 * np.exp(-50 / 20), rel=0.001)
+    assert figures["ref_final_mv"] == pytest.approx(1e3 * FINAL, rel=1e-6)
+
+
+@pytest.mark.parametrize("start", [0.0, 2.0])
+def test_zero_start_error_and_time_from_either_side(tmp_path, start):
+    # 100 % away when the hold ends, so the error is 100 exp(-t/tau) % and 2 % is reached at tau ln 50
+    startup_record(tmp_path / "startup.txt", 0.0, 5e-6)
+    zero_record(tmp_path / "startup_zero.txt", start, 12e-6)
+    figures = settle(tmp_path)
+    assert figures["settle_zero_pct"] == pytest.approx(100 * np.exp(-50 / 12), rel=0.001)
+    assert figures["zero_settle_us"] == pytest.approx(12 * np.log(50), rel=0.001)
+    assert figures["zero_held_pct"] == pytest.approx(100 * 0.002 / FINAL, rel=0.001)
+
+
+def test_zero_start_takes_the_last_entry_into_the_band(tmp_path):
+    # In the band from 5 us to 8 us after the hold, out again until 12 us, then in for good.
+    startup_record(tmp_path / "startup.txt", 0.0, 5e-6)
+    time = np.linspace(0, 2e-3, 200001)
+    after = time - 10e-6
+    error = np.interp(after, [0, 5e-6, 8e-6, 12e-6, 14e-6], [100, 1, 1, 3, 1])
+    reference = np.where(after <= 0, 0.0, FINAL * (1 - error / 100))
+    write_columns(tmp_path / "startup_zero.txt", ["time", "ref_v"], [time, reference])
+    figures = settle(tmp_path)
+    assert figures["zero_settle_us"] == pytest.approx(13.0, abs=0.01)
+
+
+@pytest.mark.parametrize("worse", ["ramp", "zero"])
+def test_settle_pct_is_the_worse_case_in_either_order(tmp_path, worse):
+    slow, fast = 25e-6, 8e-6
+    if worse == "ramp":
+        both_records(tmp_path, ramp_tau=slow, zero_tau=fast)
+    else:
+        both_records(tmp_path, ramp_tau=fast, zero_tau=slow)
+    figures = settle(tmp_path)
+    assert figures["settle_pct"] == pytest.approx(figures[f"settle_{worse}_pct"])
+    assert figures["settle_pct"] == pytest.approx(100 * np.exp(-50 / 25), rel=0.001)
+    other = "zero" if worse == "ramp" else "ramp"
+    assert figures[f"settle_{other}_pct"] == pytest.approx(100 * np.exp(-50 / 8), rel=0.001)
 
 
 def test_output_settling_time_after_release(tmp_path):
-    path = tmp_path / "startup.txt"
-    startup_record(path, 0.0, 5e-6, out_kick=0.1)
-    figures = measure.settle_figures(str(path), 10e-6, 50e-6, 101e-6, 10e-3)
-    assert figures["out_settle_ms"] == pytest.approx(1e3 * 50e-6 * np.log(10), rel=0.02)
+    both_records(tmp_path, out_kick=0.1)
+    figures = settle(tmp_path)
+    assert figures["out_settle_ms"] == pytest.approx(1e3 * 50e-6 * np.log(10), rel=0.001)
 
 
 def test_output_that_never_settles_fails(tmp_path):
+    both_records(tmp_path, out_kick=0.1)
     path = tmp_path / "startup.txt"
-    startup_record(path, 0.0, 5e-6, out_kick=0.1)
     data = np.loadtxt(path, skiprows=1)
     data[:, 2] += 0.05
     write_columns(path, ["time", "ref_v", "v(out)", "v(vcm)"], list(data.T))
     with pytest.raises(measure.MeasureError):
-        measure.settle_figures(str(path), 10e-6, 50e-6, 101e-6, 10e-3)
+        settle(tmp_path)
+
+
+def test_reference_that_never_starts_fails(tmp_path):
+    # Both cases left near zero would otherwise read as settled to their own final value.
+    both_records(tmp_path)
+    path = tmp_path / "startup.txt"
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 1] = 1e-9
+    write_columns(path, ["time", "ref_v", "v(out)", "v(vcm)"], list(data.T))
+    zero_record(tmp_path / "startup_zero.txt", 1.0, 3e-6, held=0.0, final=1e-9)
+    with pytest.raises(measure.MeasureError, match="below"):
+        settle(tmp_path)
+
+
+def test_core_that_stays_at_zero_fails(tmp_path):
+    startup_record(tmp_path / "startup.txt", 0.0, 5e-6)
+    zero_record(tmp_path / "startup_zero.txt", 0.0, 3e-6, final=0.002)
+    with pytest.raises(measure.MeasureError, match="never started"):
+        settle(tmp_path)
+
+
+def test_core_not_held_at_zero_fails(tmp_path):
+    startup_record(tmp_path / "startup.txt", 0.0, 5e-6)
+    zero_record(tmp_path / "startup_zero.txt", 1.0, 3e-6, held=FINAL)
+    with pytest.raises(measure.MeasureError, match="not held"):
+        settle(tmp_path)
+
+
+def test_zero_start_record_missing_or_garbled_fails(tmp_path):
+    startup_record(tmp_path / "startup.txt", 0.0, 5e-6)
+    with pytest.raises(measure.MeasureError):
+        settle(tmp_path)
+    zero_record(tmp_path / "startup_zero.txt", 0.0, 3e-6)
+    with open(tmp_path / "startup_zero.txt", "a") as handle:
+        handle.write("2.1e-3 0.07x\n")
+    with pytest.raises(measure.MeasureError):
+        settle(tmp_path)
+    write_columns(tmp_path / "startup_zero.txt", ["time", "ref_v", "v(out)"], [np.linspace(0, 2e-3, 100)] * 3)
+    with pytest.raises(measure.MeasureError):
+        settle(tmp_path)
+
+
+def test_zero_start_record_that_ends_early_fails(tmp_path):
+    startup_record(tmp_path / "startup.txt", 0.0, 5e-6)
+    time = np.linspace(0, 40e-6, 401)
+    write_columns(tmp_path / "startup_zero.txt", ["time", "ref_v"], [time, np.full_like(time, FINAL)])
+    with pytest.raises(measure.MeasureError):
+        settle(tmp_path)
+
+
+def test_settle_command_line(tmp_path, capsys):
+    both_records(tmp_path)
+    command = ["--dir", str(tmp_path), "settle", "startup.txt", "startup_zero.txt", "--reference-min", "0.035"]
+    assert measure.main(command) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"ref_final_mv", "settle_ramp_pct", "out_settle_ms", "zero_held_pct",
+                            "settle_zero_pct", "zero_settle_us", "settle_pct"}
+    assert float(printed["zero_settle_us"]) == pytest.approx(3 * np.log(50), rel=0.001)
+    (tmp_path / "startup_zero.txt").unlink()
+    assert measure.main(command) == 1
+    assert "startup_zero.txt" in capsys.readouterr().err
 
 
 def test_command_line_prints_figures_and_fails_without_data(tmp_path, capsys):
@@ -199,3 +320,61 @@ def test_command_line_prints_figures_and_fails_without_data(tmp_path, capsys):
     assert measure.main(["--dir", str(tmp_path), "tone", "tone.txt"]) == 0
     assert "gain_db = 21.58" in capsys.readouterr().out
     assert measure.main(["--dir", str(tmp_path), "tone", "missing.txt"]) == 1
+
+
+# NOISE BY DEVICE
+
+def write_noise_summary(path, entries):
+    names = list(entries)
+    lines = ["Title: noise", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    lines.append(" 0\t" + f"{entries[names[0]]:.9e}")
+    lines += [f"\t{entries[name]:.9e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_entries(pair, loads, pseudo, gain=10.0):
+    total = np.sqrt(2 * pair ** 2 + 4 * loads ** 2 + 2 * pseudo ** 2)
+    entries = {"onoise_total": total, "midband_gain": gain}
+    for name in ("xm1", "xm2"):
+        entries[f"onoise_total_n.xdut.xota.{name}.nsg13_lv_nmos"] = pair
+        entries[f"onoise_total_n.xdut.xota.{name}.nsg13_lv_nmos_flicker"] = 99.0
+    for name in ("xm3", "xm4", "xm5", "xm6"):
+        entries[f"onoise_total_n.xdut.xota.{name}.nsg13_lv_pmos"] = loads
+    for side in ("p", "m"):
+        entries[f"onoise_total_n.xdut.xpseudo_{side}.xm1.nsg13_lv_pmos"] = pseudo
+    return entries
+
+
+def test_noise_split_of_known_devices(tmp_path):
+    path = tmp_path / "noise_devices.raw"
+    write_noise_summary(path, noise_entries(pair=30e-6, loads=20e-6, pseudo=10e-6))
+    figures = measure.noise_split(str(path))
+    assert figures["noise_pair_uvrms"] == pytest.approx(1e6 * np.sqrt(2) * 30e-6 / 10)
+    assert figures["noise_loads_uvrms"] == pytest.approx(1e6 * 2 * 20e-6 / 10)
+    assert figures["noise_pseudo_uvrms"] == pytest.approx(1e6 * np.sqrt(2) * 10e-6 / 10)
+    assert figures["noise_ota_uvrms"] == pytest.approx(1e6 * np.sqrt(2 * 30e-6 ** 2 + 4 * 20e-6 ** 2) / 10)
+    assert figures["noise_total_uvrms"] == pytest.approx(1e6 * np.sqrt(2 * 9e-10 + 16e-10 + 2e-10) / 10)
+    assert "noise_output_mirror_uvrms" not in figures
+
+
+def test_noise_split_divides_by_the_gain(tmp_path):
+    path = tmp_path / "noise_devices.raw"
+    write_noise_summary(path, noise_entries(pair=30e-6, loads=20e-6, pseudo=10e-6, gain=20.0))
+    assert measure.noise_split(str(path))["noise_pair_uvrms"] == pytest.approx(1e6 * np.sqrt(2) * 30e-6 / 20)
+
+
+def test_noise_split_missing_or_garbled_fails(tmp_path):
+    path = tmp_path / "noise_devices.raw"
+    with pytest.raises(measure.MeasureError):
+        measure.noise_split(str(path))
+    path.write_text("Title: noise\nNo. Variables: 2\nVariables:\n\t0\tv(onoise_total)\tvoltage\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_split(str(path))
+    entries = noise_entries(pair=30e-6, loads=20e-6, pseudo=10e-6)
+    del entries["midband_gain"]
+    write_noise_summary(path, entries)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_split(str(path))
