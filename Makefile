@@ -16,7 +16,7 @@ TEMP ?= 27
 
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/cusp_exg_probed.spice
 
-.PHONY: all netlist sim corners char test unit signoff pending layout drc lvs pex model datasheet clean
+.PHONY: all netlist sim corners crossings char test unit signoff pending layout drc lvs pex model datasheet clean
 
 all: netlist
 
@@ -50,13 +50,33 @@ build/netlist/cusp_exg_probed.spice: netlist/cusp_exg.spice
 
 # SIMULATION
 
-sim: netlist
+sim: netlist layout
 	@for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt --samples 0 || exit 1; done
 
-corners: netlist
+corners: netlist layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) || exit 1; \
 	done
+
+# Crossings that the ranges allow, run once outside CI on the extracted core: slow and
+# fast at both supplies and temperatures, and the passives against the transistors.
+CROSSING_BENCHES := ac dc thd loop startup release cmrr tran
+CROSSINGS := ss_cold:vdd=1.08,1.32:temp=70 ff_hot:vdd=1.32:temp=0 ff_hot:vdd=1.08:temp=70 ss_passives_bcs:: ff_passives_wcs::
+
+crossings: netlist layout
+	@printf '%s\n' 'include = "signoff/channel.toml"' \
+	  '[[corner]]' 'name = "ss_passives_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = 0' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "ff_passives_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = 70' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	  > build/crossings.toml
+	@status=0; for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 $${vdd:+--at $$vdd} $${temp:+--at $$temp} \
+	      --out build/signoff/crossings/$$bench.$$corner.$$vdd.$$temp || status=1; \
+	  done; \
+	  case $$corner in *passives*) ;; *) signoff sim signoff/ota.toml ota --corner $$corner --samples 0 --at $$vdd --at $$temp \
+	      --out build/signoff/crossings/ota.$$corner.$$vdd.$$temp || status=1 ;; esac; \
+	done; exit $$status
 
 # Device and block characterisation, at the three corners of the specification.
 char: netlist
@@ -79,15 +99,44 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
+# LAYOUT
+
+# The drawn core is cusp_ota with its bias mirror. DRC runs the kit's deck on one
+# thread; density is judged on the whole chip, not on a block.
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cusp_ota.py
+
+drc: layout
+	@rm -rf build/layout/drc
+	@$(KLAYOUT_PYTHON) $(KLAYOUT_PATH)/tech/drc/run_drc.py --path=build/layout/cusp_ota.gds --topcell=cusp_ota \
+	  --run_dir=build/layout/drc --mp=1 --density_thr=1 --no_density > build/layout/drc.log 2>&1 \
+	  && grep -q 'DRC Check Passed' build/layout/drc.log \
+	  || { grep -E 'error\(s\)|Violated|Error' build/layout/drc.log | grep -v ' 0 error'; echo "drc: see build/layout/drc"; exit 1; }
+	@echo "drc: cusp_ota has no violation"
+
+lvs: build/netlist/cusp_ota.spice layout
+	signoff extract signoff/ota.toml cusp_ota
+	@echo "lvs: cusp_ota matches build/netlist/cusp_ota.spice"
+
+# The channel loads the extracted core wherever signoff/channel.toml gives cusp_ota its
+# layout, so pex extracts it and runs every channel bench at tt on it.
+pex: netlist layout
+	signoff extract signoff/ota.toml cusp_ota
+	@for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt --samples 0 || exit 1; done
+
 # NOT BUILT YET
 
-layout drc lvs pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

@@ -1,0 +1,59 @@
+cusp_ota open-loop gain into the channel's output load
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+ireference mirror_gate 0 0.55u
+xreference mirror_gate mirror_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
+xsource ibias mirror_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
+
+* OTA AND LOAD
+* The output sees Co, the ADC's sampling capacitor, and Cf in series with Cin and the
+* input parasitics (6.2 pF), each a cmim so that it follows the corner.
+xota vdd 0 plus minus out ibias cusp_ota
+xco out 0 cap_cmim w=57.68u l=57.68u
+xadc out 0 cap_cmim w=36.5u l=36.5u
+xfeedback out 0 cap_cmim w=64.2u l=64.2u
+
+* INPUT
+vplus plus 0 dc 0.5 ac 1
+
+* DC FEEDBACK
+* The 1 GH choke closes the loop only at DC, which holds out at the input common mode;
+* every analysis above 0.1 Hz sees the open loop.
+lfeedback out minus 1e9
+cminus minus 0 1
+
+.control
+set num_threads=1
+save out plus vsupply#branch
+
+op
+let out_dc = v(out)
+let ota_ua = -i(vsupply) * 1e6 - 0.55
+echo "out_v = $&out_dc"
+echo "ota_ua = $&ota_ua"
+
+* A wrong operating point gives a gain that means nothing, so none is printed.
+set settled = 0
+if abs(out_dc - 0.5) < 0.01
+  set settled = 1
+else
+  echo "ota: the output sits at $&out_dc V, not at the 0.50 V input common mode"
+end
+
+ac dec 20 1 100meg
+let gain = db(v(out) / v(plus))
+let phase = 180 / pi * cph(v(out) / v(plus))
+meas ac gain_1k find gain at=1k
+meas ac gain_dc find gain at=1
+meas ac crossing when gain=0
+meas ac phase_crossing find phase when gain=0
+
+if $settled = 1
+  echo "a0_1k_db = $&gain_1k"
+  echo "a0_dc_db = $&gain_dc"
+  echo "ugf_hz = $&crossing"
+  echo "phase_ugf_deg = $&phase_crossing"
+end
+.endc
+.end
