@@ -40,91 +40,160 @@ Benches
 - ngspice's ``if $state eq adc`` compares nothing; the loop bench uses strcmp.
 - A .param named ln clashes with ngspice's ln(); a control vector named ibias shadowed
   v(ibias). Both were renamed in the reference decks.
+- **The thd bench's figures were taken before the mean had settled.** At ss_cold the
+  feedback pseudo-resistor's time constant under signal is about 6 s, so a 3 s run still
+  drifted 7 mV/s. The bench now starts out at the settled mean. Replicas of the
+  pseudo-resistor, off the channel, give the mean current under the output swing at nine
+  centres, and the centre that passes the input current is taken. A first dc sweep of one
+  replica failed at ss_cold, because every sweep step re-solved the channel's femtoampere
+  nodes and needed gmin stepping. A slow transient ramp of the replica then predicted the
+  wrong centre, because at ss_cold the chain's inner nodes are too slow to follow 1 kHz, so
+  the replicas now run the 1 kHz sine themselves.
+- **The predicted centre was still 18 mV off at ss_cold** (drift 2.7 mV/s). Moving out
+  changes M8's VDS, the OTA's balance, x1 against x2, and with them the pair's gate current,
+  which is a small difference of two large opposing parts. The bench now runs 0.2 s from the
+  predicted centre and corrects it once by the drift times Cf over the replicas' slope. The
+  drift of the measured run is then 0.07 mV/s at ss_cold (thd bench, extracted core).
+- **The settle_n hold of 100 us was too short at ss, 1.08 V and 70 C** (crossings): out was
+  still 24 mV from vcm at release and then moved for seconds, so the startup bench gave no
+  figure. The hold is 500 us, and out settles within 10 mV of vcm before release at every
+  corner and crossing.
 
 Reference
 ---------
 
 - The start-up pull-up of three 0.15u/10u devices drew 0.12 to 0.22 uA after start, against a
   0.05 uA budget (ref_dc). A 0.15u/140u device draws 11 to 45 nA over the corners.
-- The reference comes up on M2's subthreshold current during the ramp, so the start-up branch
-  is never exercised by these models (ref_startup, seven corners). It stays as insurance.
+- The reference comes up on M2's subthreshold current during the ramp, so the first startup
+  case never exercises the start-up branch (ref_startup, seven corners).
+- The startup bench's second case holds nbias at vss and pbias at vdd until the 10 us ramp
+  ends. The branch then brings the reference within 2 % of its final value in 1.15 us at tt,
+  1.31 us at ss_cold and 0.92 us at ff_hot, and the error 50 us after the hold is at most
+  4e-6 %. The held state already carries 3.8 % (tt), 0.5 % (ss_cold) and 20 % (ff_hot) of the
+  final current, because M2's off current flows with nbias at 0 V.
+- With the branch removed, in a copy run once outside CI, the core leaves zero by itself after
+  13.9 us at tt and 2.6 us at ff_hot, but only after 149 us at ss_cold, where the error 50 us
+  after the hold is 99.6 %. The zero-current state is not stable in these models, but at
+  ss_cold only the branch meets the ref_settling row.
 
 OTA
 ---
 
 - **A0 was 41.5 dB** with M7/M8 at L 5u: the NMOS early voltage is about 5 V there, and A0 is
-  the pair's gm/Id times the parallel early voltage. L 40u gives 52.0 dB at tt (ota_open).
-- **The pair's gate shot noise was under-budgeted.** The pair's drains sit 0.23 V above its
-  gates at tt, and the drain-overlap tunnelling carries 74 % of the shot noise: 6.4 uVrms for
-  the first 300 um2 pair against 3.9 planned. A 150 um2 pair at L 1.5u gives 4.9 uVrms.
-- Longer pair L raised the channel tunnelling through the higher VGS; L 1.5u keeps it low.
-- Load W/L below 3 pushes M1 into triode at ss_cold with the inputs at vcm (0.65 V), which
-  is where they sit just after settle_n is released.
+  the pair's gm/Id times the parallel early voltage. L 40u gives 48 dB at 1 kHz into the
+  channel's load (ota bench, extracted core).
+- **The pair's gate shot noise was under-budgeted.** The drain-overlap tunnelling carried 74 %
+  of the first pair's shot noise. With Cin at 80 pF the gate terms fall fourfold in power, and
+  the optimum pair moves to 450 um2 (300u/1.5u), where its flicker halves.
+- **The pair at 1.08 V and 70 C.** In weak inversion at 70 C the 300u/1.5u pair needs about
+  0.05 V of VGS at ff, so its source sits close to xp, while x1 sits a load's VSG below the
+  1.08 V supply. With loads at 11u/20u the pair had 45 to 88 mV of VDS there and the gain at ff,
+  1.08 V and 70 C fell to 20.6 dB. Loads at 15u/20u (W/L 0.75) raise x1 by 46 mV, and the
+  flicker of a load does not depend on its W at a given L, so the noise stayed. The settle
+  state's phase margin at ff_hot fell from 64.4 to 61.1 degrees (schematic).
+- **The settle state set the phase margin.** With a 2u/0.13u settle switch of about 10 kohm,
+  beta fell from 1 to Cf/(Cin + Cf) right at the crossover, and the loop crossed at 165 kHz
+  with 56 degrees at ff_hot. A 0.15u/4u switch of 1.0 to 2.6 Mohm (pseudo_switch) moves
+  that pole and zero below 25 kHz, so the settle state crosses as the normal one does
+  (61 degrees, ff_hot, extracted).
+  A 0.15u/5u switch no longer settled xp and xm within a 100 us hold at ss_cold.
+- Load W/L below 3 pushed M1 into triode at ss_cold with the inputs at vcm in the first
+  build (vcm 0.65 V); at vcm 0.50 V the pair keeps 290 mV there.
 
 Noise
 -----
 
-The noise row is not met. Three recorded attempts, each with the channel or block figure at tt:
+The noise row is met. Four recorded attempts, each with the channel or block figure at tt:
 
 1. First-cut OTA (pair 150u/2u, loads 20u/5u): OTA 9.0 uVrms and gate shot noise 6.4 uVrms
    (ota_open), about 12 uVrms for the channel.
-2. Second-pass OTA (pair 100u/1.5u, loads 22.5u/7.5u, M7/M8 2.6u/40u): OTA 8.0 and shot 4.9
-   uVrms (ota_open); the channel gives 10.2 uVrms (noise bench).
-3. Cin of 60 pF and Cf of 5 pF on the second-pass OTA, in a trial tree: 9.4 uVrms (noise
-   bench). It costs 27,000 um2 of cmim and does not close the row, so it was not adopted.
+2. Second-pass OTA (pair 100u/1.5u, loads 22.5u/7.5u, M7/M8 2.6u/40u): 10.2 uVrms (noise
+   bench).
+3. Cin of 60 pF and Cf of 5 pF on the second-pass OTA: 9.4 uVrms (noise bench, trial tree).
+4. Revision 2: Cin/Cf 24/2 units, vcm 0.50 V, pair 300u/1.5u, loads 15u/20u, M7/M8
+   10.4u/40u, a 0.15u/4u settle switch: 7.05 uVrms on the schematic and 6.82 uVrms with the
+   core extracted (noise bench). The extracted pair is 24 separate fingers with drawn
+   junction areas, and the kit's model gives them other gate currents than one device of 12
+   fingers (dc bench). A what-if with the second-pass pair and loads at 7.5u/15u gave
+   7.94 uVrms; doubling the pair's area and lengthening the loads gave the rest.
 
-With noiseless mirrors the pair and its shot noise alone give 7.1 uVrms at the OTA input, and
-the mirrors are held by the load VSG that M1 needs at ss_cold and by the x1 pole that the loop
-needs with settle_n low. The error budget gives the arithmetic.
+The pseudo-resistors now contribute 3.3 uVrms, up from 0.9, because revision 2's short series
+pairs conduct more at tt (error budget).
 
 Pseudo-resistor
 ---------------
 
-- An I0 of a tenth of Ig at tt (L about 0.3u) put the band edge at 14 Hz at ff_hot; I0 was set
-  at Ig/30 to Ig/40 (pseudo_iv).
-- Two pairs in series would need I0 of at least Ig/44 at ss_cold to keep the drop within
-  0.25 V, which puts I0 far above Ig at ff_hot, so one pair is used.
-- The settle switch leaks into a at ff_hot through its drain junction, about 5 pA for 2u
-  (pseudo_switch); 8u for 2.6 kohm would leak 22 pA, so it is 2u and 10.8 kohm at ss_cold.
-  At tt this leakage nearly cancels the pair's gate current.
+- An I0 of a tenth of Ig at tt (L about 0.3u) put the band edge at 14 Hz at ff_hot in the
+  first build; one pair at L 16u was used there.
+- **The mean output shift under signal does not scale with Cf.** A diode-connected pair
+  carries the input current by sitting off its centre; under the output swing it rectifies,
+  and the mean moves until the average current equals the input current again. For one pair
+  at ss_cold, where the drop is several nUT, the shift tends to the swing less
+  (nUT/2)·ln(2π·swing/nUT), about 65 mV. The pair's I0 varies about 5000 times from ss_cold
+  to ff_hot, so no single size keeps the drop small at ss_cold and the band edge low at ff_hot.
+- Series pairs divide the swing among them. From each candidate's current-voltage curve at the
+  corners (quasi-static, with the input currents of the dc bench) the shift at ss_cold was
+  -70, -48 and -35 mV for one, two and three pairs at L 16u, and the drop grew with the
+  number of pairs. Shorter devices lower the drop.
+- **Four pairs at L 0.5u met the schematic and failed on the extracted core.** The steeper
+  chain turns a small difference of the two inputs' currents into offset: at ss_cold xp and
+  xm drew 0.047 and 0.035 pA, the drops were 136 and 99 mV, and the offset was -37 mV, which
+  took the excursion to 156 mV. Three pairs at L 0.3u give drops of 117 and 108 mV and -9 mV
+  of offset at ss_cold.
+- Each device's well is on its own source, so the chain conducts alike in both directions;
+  wells on the far end gave up to +9 mV of shift at ff_hot in the same analysis.
+- The price is the band edge at ff_hot, 62 Hz against 14.6 Hz in the first build (stretch
+  row), and 3.3 uVrms of noise at tt. A pseudo-resistor whose gate bias tracks the leakage,
+  rather than a diode-connected one, would hold both and is left to a later revision of the
+  plan.
+- The settle switch's well is on its b side, so it adds no junction leakage to xp or xm. In
+  the first build its 2u drain on a well at vdd leaked 5 pA into a at ff_hot.
 
 Distortion at ff_hot
 --------------------
 
-THD at ff_hot was -40.6 dBc. With an ideal linear 3.5 Gohm resistor in place of each
-pseudo-resistor it was still -35.6 dBc, so the OTA caused it: M8 (2.6u/40u) sat 88 mV above
-its saturation voltage of 0.56 V and entered triode at the -0.12 V peak. M7/M8 at 5.2u/40u,
-the same finger width on twice the fingers, give -50.6 dBc, and the phase margin with
-settle_n low at ff_hot stays at 55.6 degrees. Four pseudo-resistor variants were tried on the
-way (a 0.5u switch, the well on vdd, two pairs in series); none bettered the first cut on
-every row, and two pairs in series fail the operating point at ss_cold.
+THD at ff_hot was -40.6 dBc in the first build, and -39.3 dBc again once vcm moved to 0.50 V:
+M8 (5.2u/40u) entered triode at the bottom peak, 0.41 V. M7/M8 at 10.4u/40u give -53.1 dBc on
+the extracted core with the bottom peak 0.39 V above vss. A wider M8 lowers y, which widens
+the gap between M7's and M8's VDS and the OTA's systematic offset, and moves the gate
+currents apart (Pseudo-resistor).
 
 Output range under signal
 -------------------------
 
-The feedback pseudo-resistor rectifies the +-0.12 V swing of the 20 mVpp test, and the mean
-output moves until its average current equals the input current again: +11 mV at tt, +39 mV
-at ff_hot and -49 mV at ss_cold after 3 s, where it still moves 7 mV/s (thd bench). The peaks
-then leave vcm +- 0.15 V at ss_cold and ff_hot, so the out_range row is open.
+In the first build the mean output moved -49 mV at ss_cold and +39 mV at ff_hot and the
+excursion missed 150 mV. With three series pairs at L 0.3u and the bench starting at the
+settled mean, the excursion is 114, 127 and 115 mV (tt, ss_cold, ff_hot), with a drift of at
+most 0.74 mV/s (thd bench, extracted core). The error budget gives the terms.
 
 Crossings
 ---------
 
-Every channel bench was run once at the four process, supply and temperature crossings that
-the ranges allow (``make corners``, that is ``signoff sim`` with ``--at vdd`` and ``--at
-temp``). The passives follow the process corner there; passives against transistors was not
-run.
+Every channel bench, and the OTA's own bench, was run once on the extracted core at the
+crossings that the ranges allow (``make crossings``). The passives follow the process corner
+in the first four rows; in the last two they are set against it.
 
-=================== ======== ========= ========== ======== ========= ===========
-Crossing            Gain dB  f_high    THD dBc    PM deg   Excursion CMRR 50 Hz
-=================== ======== ========= ========== ======== ========= ===========
-ss, 1.08 V, 70 C    21.03    54.8 kHz  -52.7      67.3     168 mV    48.7 dB
-ss, 1.32 V, 70 C    21.24    86.8 kHz  -65.4      64.6     178 mV    76.8 dB
-ff, 1.32 V, 0 C     21.28    171 kHz   -64.6      57.5     178 mV    74.0 dB
-ff, 1.08 V, 70 C    21.20    180 kHz   -54.5      58.2     121 mV    76.2 dB
-=================== ======== ========= ========== ======== ========= ===========
+======================== ======== ======== ======== ======= ========== ======== ======= =========
+Crossing                 Gain dB  f_high   THD dBc  PM deg  Excursion  Pair VDS CMRR    OTA A0
+======================== ======== ======== ======== ======= ========== ======== ======= =========
+ss, 1.08 V, 70 C         21.08    61 kHz   -57.5    74.2    114 mV     116 mV   66.5 dB 46.3 dB
+ss, 1.32 V, 70 C         21.13    71 kHz   -55.5    71.7    116 mV     326 mV   75.0 dB 47.5 dB
+ff, 1.32 V, 0 C          21.19    148 kHz  -57.0    59.7    121 mV     363 mV   77.3 dB 48.7 dB
+ff, 1.08 V, 70 C         21.02    111 kHz  -57.2    68.5    112 mV     81 mV    63.2 dB 47.1 dB
+ss, passives bcs         21.15    112 kHz  -56.5    68.0    146 mV     299 mV   73.4 dB
+ff, passives wcs         21.13    80 kHz   -55.2    65.3    115 mV     346 mV   74.0 dB
+======================== ======== ======== ======== ======= ========== ======== ======= =========
 
-Every binding row holds there, and the reference settles within 1e-5 %. The output excursion
-misses 150 mV at three crossings, as at ss_cold and ff_hot. At ss, 1.08 V and 70 C the
-switch leakage lifts xp and xm 88 mV above vcm (dc bench), M1 is then close to triode, and
-the common-mode rejection of this one sample falls to 48.7 dB.
+Every binding row holds at every crossing, and so do the release gain (20.57 dB least, ff,
+1.08 V, 70 C) and the drift of the settled mean (0.75 mV/s most). Three findings:
+
+- At ss, 1.08 V and 70 C the startup bench first gave no figure, because out was still
+  24 mV from vcm when settle_n rose at 100 us (Benches). With the 500 us hold the reference
+  settles within 7e-5 % and out within 10 mV before release. Row startup_hot_low_supply keeps
+  this crossing in the sign-off.
+- The pair's VDS falls to 116 mV at ss, 1.08 V and 70 C, and to 81 mV at ff, 1.08 V and 70 C,
+  against the 4 UT of the pair_headroom row. The pair then sits near the edge of saturation:
+  the gain and THD hold, and CMRR falls to 63 dB. This stays listed in signoff/pending.
+- With the passives at bcs against ss transistors the excursion is 146 mV, the closest of any
+  case to 150 mV. The pseudo-resistor drops there are 159 and 153 mV (dc bench), against 117
+  and 108 mV at ss_cold, and the tail keeps 198 mV.

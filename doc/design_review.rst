@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it and worked concrete
 cases through it: headroom, range, stability and start-up at the worst corner with real
-loads, the budgets, and the CI time. A second reading of the plan later added cases 10 to 13.
-Each row gives the failing case, its severity, the fix, what covers it and its result now.
-Results are from ``signoff run signoff/channel.toml`` on the schematic, every block as
-transistors, unless the row names another deck.
+loads, the budgets, and the CI time. Later readings of the first build and of revision 2 of
+the plan added cases 14 to 22. Each row gives the failing case, its severity, the fix, what
+covers it and its result now. Results are from ``signoff run signoff/channel.toml`` with the
+drawn OTA core extracted and the other three blocks as schematics, unless the row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -22,40 +23,40 @@ transistors, unless the row names another deck.
      - A 500 um2 pair draws 1 to 4.6 pA of gate current, which a pseudo-resistor can carry only
        with a drop of 0.3 to 0.7 V, pushing the tail out of saturation
      - high
-     - Gate current is a budget line; Cin 40 pF, Cf 3.33 pF; the pair (150 um2, L 1.5u) is
-       chosen from one-device runs at three corners
+     - Gate current is a budget line; Cin 80 pF, Cf 6.67 pF; the pair (450 um2, L 1.5u) is
+       sized against its own gate shot noise
      - dc bench (input current, drop, tail VDS); rows tail_headroom, input_shift
-     - Input current +0.41, +0.11, -2.68 pA; tail VDS 512, 355, 603 mV (tt, ss_cold, ff_hot)
+     - Tail VDS 408, 249, 472 mV and largest input shift 4, 117, 6 mV (tt, ss_cold, ff_hot)
    * - 2
      - The drop is worst at ss_cold, where the pseudo-resistors' I0 is smallest
      - high
-     - ss_cold headroom budgets a 0.25 V drop; vcm at 0.65 V
+     - Three short pseudo-resistor pairs in series; vcm at 0.50 V
      - dc bench at ss_cold; function row
-     - Drop 116 mV at ss_cold; function met at every corner (21.19 dB least)
+     - Drop 117 mV at ss_cold; function met at every corner (21.08 dB least)
    * - 3
      - Gate shot noise had no budget line
      - medium
-     - Line for gate shot noise and pseudo-resistors
+     - Line for the input pair's gate shot noise, and one for the pseudo-resistors
      - noise bench; error budget
-     - 4.9 uVrms at tt, above the 4.3 budgeted; the noise row is open at 10.2 uVrms
+     - Pair with its gate terms 4.3 uVrms at tt; the noise row is met at 6.82 uVrms
    * - 4
      - Flicker-sized mirrors put the x1 pole near the crossover
      - high
-     - Co of 5 pF and Cf of 3.33 pF lower the crossover; mirror poles held near 1 MHz
+     - Co of 5 pF and Cf of 6.67 pF lower the crossover; loads at L 20u with W/L 0.75
      - loop bench at ff_hot
-     - Crossover 148 kHz with the ADC, 182 kHz open; PM 79 and 77 degrees at ff_hot
+     - Crossover 100 kHz with the ADC, 115 kHz open; PM 70 and 67 degrees at ff_hot
    * - 5
      - Cp of a flicker-sized pair is 2.5 pF, not 1 pF, which costs divider loss
      - medium
-     - Cin of 40 pF keeps Cp/Cin small
+     - Cin of 80 pF keeps Cp/Cin small
      - ac and noise benches
-     - Gain 21.24 dB at tt against 21.58 dB for the ratio
+     - Gain 21.14 dB at tt against 21.58 dB for the ratio
    * - 6
      - With the ADC switch open the loop crosses at 1.2 MHz with 37 degrees
      - high
      - Fixed Co; the loop bench takes the lower PM of ADC connected and open
      - loop bench, phase_margin row
-     - Open ADC: 81, 84, 77 degrees (tt, ss_cold, ff_hot)
+     - Open ADC: 73, 78, 67 degrees (tt, ss_cold, ff_hot)
    * - 7
      - Power-up settling through the pseudo-resistors takes minutes
      - high
@@ -68,46 +69,105 @@ transistors, unless the row names another deck.
      - .nodeset on xp, xm, out and the reference; the transient fallback is switched off;
        every bench prints no figure when the reference, xm - xp or out - vcm are out of place
      - every channel bench
-     - No bench fell back to a transient; at ss_cold true gmin stepping reaches the solution
-       and the guard passes (gmin 1e-15 and the probed netlist were needed, design notes)
+     - No bench fell back to a transient
    * - 9
      - The output's top peak sits at M6's knee at ss_cold
      - medium
      - Vov of M3 to M6 within 0.21 V
      - thd bench, margins to the rails
-     - Top margin 0.36 V at ss_cold; at ff_hot it was M8's knee at the bottom peak that
-       distorted, mended by widening M7/M8
+     - Top margin 0.48 V at ss_cold
    * - 10
      - Just after settle_n is released the inputs sit at vcm, not at their settled level, and
        the pair may leave saturation at ss_cold
      - high
-     - OTA sized for an input common mode of 0.40 to 0.65 V at ss_cold
+     - OTA sized for the input common mode of the released state as well as the settled one
      - release bench, row gain_release (gain 0.2 to 4 ms after release)
-     - 21.24, 21.19, 21.15 dB (tt, ss_cold, ff_hot)
+     - 21.13, 21.09, 20.71 dB (tt, ss_cold, ff_hot)
    * - 11
      - Reference settling and model agreement have only a maximum, so a negative error passes
      - medium
      - settle_pct is a magnitude, tested from both sides; the model's gain error will be one
        too
      - startup bench and its tests; model bench when built
-     - Reference error below 1e-5 % at every corner; the model is not built yet
+     - Reference error below 5e-6 % at every corner; the model is not built yet
    * - 12
      - With settle_n low the loop has beta near 1 and drives Cin, and its phase margin falls
      - high
      - The loop bench also takes settle_n low, with the ADC connected and open, and prints the
        lowest
      - loop bench, phase_margin row
-     - Lowest 55.6 degrees, at ff_hot with settle_n low and the ADC open (crossover 393 kHz)
+     - Lowest 60.7 degrees, at ff_hot with settle_n low and the ADC open (crossover 116 kHz)
    * - 13
      - A sustained 20 mVpp input shifts the mean output beyond vcm +- 0.15 V
      - medium
-     - The thd bench runs 3 s before it measures and prints the excursion and the drift; row
-       out_range holds the excursion to 150 mV
+     - Superseded by rows 19 and 20
      - thd bench, row out_range
-     - Open: 126, 163, 155 mV (tt, ss_cold, ff_hot); at ss_cold the mean is still moving 7 mV/s
+     - 114, 127, 115 mV (tt, ss_cold, ff_hot)
+   * - 14
+     - The noise row was taken as out of reach, but per-device noise showed the pair re-sized
+       for the larger Cin and longer loads would reach it
+     - high
+     - Revision 2: Cin/Cf 24/2 units, vcm 0.50 V, pair 300u/1.5u, loads 15u/20u (the fourth
+       recorded attempt, design notes)
+     - noise row
+     - 6.82 uVrms at tt (extracted core); 7.05 uVrms on the schematic
+   * - 15
+     - Phase margin (55.6 degrees) and THD (-50.6 dBc) at ff_hot left no room for extraction
+     - high
+     - The settle state is a design case of its own: a 0.15u/4u settle switch of megohms
+       keeps beta at Cf/(Cin + Cf) around the crossover. M7/M8 at W/L 0.26 and vcm 0.50 V
+       for the bottom peak
+     - loop and thd benches on the extracted core
+     - Lowest PM 60.7 degrees and THD -53.1 dBc (ff_hot), against targets of 60 and -53
+   * - 16
+     - Leakage at 70 C spoils the pseudo-resistors: the switch's junction leakage is a large
+       part of the current on xp and xm
+     - medium
+     - Switch well on its b side and 0.15u wide, so it adds no junction leakage to xp or xm;
+       the input current at ff_hot is the pair's own gate current (dc bench, -13 pA)
+     - dc, ac and thd benches
+     - THD -53.1 dBc at ff_hot. The lower band edge at ff_hot rose to 62 Hz (stretch row,
+       design notes)
+   * - 17
+     - The start-up branch is never exercised, because the core comes up on subthreshold
+       current during the ramp
+     - medium
+     - Second startup case with the core held at zero current until the ramp ends
+     - startup bench, row ref_settling; one run without the branch
+     - Start in 0.92 to 1.31 us; without the branch 99.6 % error at ss_cold (design notes)
+   * - 18
+     - The 3 sigma output offset takes a fifth of the output range
+     - medium
+     - Offset is a line of the output range budget (error budget)
+     - offset_spread; error budget
+     - -6.9 to +4.7 mV at 3 sigma (tt); systematic -9 mV at ss_cold from the two drops
+   * - 19
+     - The rectification shift does not scale with Cf: 169 mV at ss_cold
+     - high
+     - Three pairs in series in each pseudo-resistor, each well on its own source
+     - row out_range
+     - 114, 127, 115 mV (tt, ss_cold, ff_hot)
+   * - 20
+     - thd figures taken before the mean has settled, with a time constant of seconds at
+       ss_cold
+     - medium
+     - The thd bench starts out at the settled mean that replicas of the pseudo-resistor
+       predict, corrects it once from a short run, and prints the drift
+     - row out_settled (drift at most 1 mV/s)
+     - 0.74, 0.07, 0.01 mV/s (tt, ss_cold, ff_hot)
+   * - 21
+     - The pair's drain at 1.08 V and 70 C with the inputs lifted by leakage
+     - medium
+     - Loads at W/L 0.75 raise x1; vcm 0.50 V
+     - row pair_headroom at every corner; crossings
+     - 259, 293, 300 mV at the corners; 116 mV at ss, 1.08 V, 70 C (crossings, listed)
+   * - 22
+     - M8 at the output's bottom peak once vcm moves down to 0.50 V
+     - high
+     - M7/M8 at 10.4u/40u, twice the first build's width
+     - row out_bottom (lowest output at least 0.32 V); thd at every corner
+     - 0.386, 0.373, 0.387 V (tt, ss_cold, ff_hot)
 
 Consistent on review: the gain window, the cmim ratio mismatch, the power budget, the
-bandwidth margin and the CI time. The whole sign-off run takes about 70 s on 8 cores.
-
-Margins that are thin: THD at ff_hot is -50.6 dBc against -50, and the phase margin with
-settle_n low at ff_hot is 55.6 degrees against 55.
+bandwidth margin, the noise budget's root sum of squares and the CI time. The whole sign-off
+run of the channel takes about 5 minutes on 8 cores, most of it the thd bench at ss_cold.

@@ -2,93 +2,105 @@ Error budget
 ============
 
 The budget sets each term at the typical corner before design, and the simulated figure
-stands beside it. Channel figures come from ``signoff run signoff/channel.toml`` on the
-schematic (every block as transistors); block figures come from the characterisation decks
-of bench/char, run by ``make char`` or at the corner named.
+stands beside it. Channel figures come from ``signoff run signoff/channel.toml``, in which
+the OTA core is simulated from its extracted layout and the reference, capacitors and
+pseudo-resistors from their schematics. Block figures come from the characterisation decks
+of bench/char, run by ``make char``, or from the bench named.
 
 Gate current of the input pair
 ------------------------------
 
-The kit's PSP models carry gate tunnelling, and it flows out of xp and xm through the
-pseudo-resistors. It has two parts: the gate-to-channel current, which grows with L at a
-given area because VGS rises, and the drain-overlap current, which grows with W and with the
-drain's height above the gate. One-device runs at 1.1 uA, gate 0.6 V and drain 0.65 V
-(pair_gate, pair_noise) gave, for a few of the 25 candidates:
+The kit's PSP models carry gate tunnelling, and it flows between xp, xm and the OTA inputs
+through the pseudo-resistors. It has two parts that oppose: the gate-to-channel current,
+which flows into the gate and grows with the area and with VGS, and the drain-overlap current,
+which flows out of the gate and grows with W and with the drain's height above the gate. The
+pair is 300u/1.5u (450 um2), where its flicker noise, its gate terms and the divider loss of
+its capacitance together were lowest. The net input current, read by an ammeter at each
+input (dc bench), and what it does to the inputs:
 
-============== ========================== ============== ================
-Area, L        Ig tt / ss_cold / ff_hot   Flicker, tt    Shot noise, tt
-============== ========================== ============== ================
-100 um2, 1u    0.25 / 0.10 / 0.05 pA      4.20 uVrms     2.7 uVrms
-300 um2, 1u    0.17 / 0.11 / -2.45 pA     2.49 uVrms     3.2 uVrms
-300 um2, 2u    0.57 / 0.21 / -0.28 pA     2.53 uVrms     3.9 uVrms
-300 um2, 5u    2.75 / 0.85 / 9.07 pA      2.58 uVrms     7.6 uVrms
-500 um2, 1u    0.05 / 0.12 / -5.22 pA     1.95 uVrms     3.5 uVrms
-============== ========================== ============== ================
+========= ============== ================ ============= =============
+Corner    Input current  vcm - xp         Tail VDS      Pair VDS
+========= ============== ================ ============= =============
+tt        -0.10 pA       -4 mV            408 mV        259 mV
+ss_cold   +0.09 pA       +117 mV          249 mV        293 mV
+ff_hot    -14.4 pA       -6 mV            472 mV        300 mV
+========= ============== ================ ============= =============
 
-Flicker is for one device, and shot noise is that of both sides referred to the input
-through 40 pF. In the OTA the pair's drains sit 0.23 V above the gates at tt, and the overlap
-part then dominates. The chosen pair is 150 um2 at L 1.5u (100u/1.5u, ng 4), where pair noise
-and shot noise together were lowest over a scan of 120 to 300 um2 and L 1.25 to 2.5u
-(ota_open, tt). In the channel the net input current, gate current and settle-switch leakage
-together, is read by an ammeter at each input (dc bench):
-
-========= ============== ================ =============
-Corner    Input current  vcm - xp         Tail VDS
-========= ============== ================ =============
-tt        +0.41 pA       -3 mV            512 mV
-ss_cold   +0.11 pA       +116 mV          355 mV
-ff_hot    -2.68 pA       -40 mV           603 mV
-========= ============== ================ =============
-
-At tt the switch's junction leakage nearly cancels the gate current, so the pseudo-resistors
-sit close to zero bias. At ff_hot the current flows out of the OTA inputs, and xp and xm sit
-above vcm.
+At ff_hot the drain-overlap part dominates and xp and xm sit a little above vcm. At ss_cold
+the pseudo-resistors' I0 is smallest, so a tenth of a picoampere drops 117 mV.
 
 Noise
 -----
 
-Input-referred, 0.5 Hz to 10 kHz, at tt. The OTA terms are referred to its input (ota_open,
-input common mode 0.57 V); the channel is the noise bench with the electrode resistors
-noiseless.
+Input-referred, 0.5 Hz to 10 kHz, at tt, with the electrode resistors noiseless. The noise
+bench also writes the noise summary by device, and its post step groups it (noise-split of
+bench/measure.py): each term is the root sum of squares of its devices' contributions,
+divided by the midband gain. The split by device needs the schematic's device names, so it
+comes from ``signoff sim signoff/channel.toml noise --schematic``; the extracted OTA keeps
+only its total.
 
-====================================== ================ ==================
-Term                                   Budget (uVrms)   Simulated (uVrms)
-====================================== ================ ==================
-Input pair, thermal and flicker        5.1              5.05
-Mirrors M3 to M8                       2.5              6.2
-OTA input total                        5.7              7.99
-Gate shot noise, both sides            4.3              4.94
-Divider loss (Cin + Cf + Cp) / Cin     x 1.11           included
-Channel                                7.9              10.22
-====================================== ================ ==================
+====================================== ========= ============ ============
+Term                                   Budget    Schematic    Extracted
+====================================== ========= ============ ============
+Input pair, with its gate shot noise   5.2       4.43
+PMOS loads and mirrors M3 to M6        3.5       3.76
+NMOS output mirror M7/M8               1.2       1.58
+OTA in all                                       6.03         5.94
+Pseudo-resistors and settle switches   1.0       3.69         3.37
+Channel                                6.5-7.0   7.05         6.82
+====================================== ========= ============ ============
 
-The mirrors miss their budget. Their noise falls with a lower gm/Id and a larger area, but
-M3's VSG is capped by M1's headroom at ss_cold with the inputs at vcm, which is where they
-sit after settle_n is released, and M3's area is capped by the x1 pole, which the loop needs
-above 0.9 MHz at ff_hot while settle_n is low. With noiseless mirrors the pair and its shot
-noise alone give 7.1 uVrms at the OTA input, and 7.8 uVrms after the divider, so the row has
-no room left for any mirror. Cin sets only the shot-noise term: 60 pF gives 9.4 uVrms in the
-channel. The noise row therefore stays open; the chopper-stabilised OTA of later work removes
-the pair's and the mirrors' flicker together.
+Figures in uVrms. The pseudo-resistors take more than their share. Three short pairs in
+series pass an I0 of a few hundred femtoamperes at tt, so their channel noise, 4kT/R into xp
+and xm, integrates to 3.4 to 3.7 uVrms through Cin from 0.5 Hz. That is the price of the small
+drop at ss_cold, which the output range needs (below). The pair, the loads and the output
+mirror stay close to their budget, so the channel meets the noise row with 1 uVrms to spare
+and misses the 6.5 uVrms stretch row.
 
 Gain
 ----
 
-Cin/Cf is 12.000 at every corner (caps), 21.584 dB, inside the 20.0 to 22.0 dB window with
-1.58 dB to the lower edge.
+Cin/Cf is 24/2 unit cells of 3.33 pF at every corner, 21.584 dB, inside the 20.0 to 22.0 dB
+window with 1.58 dB to the lower edge.
 
 ==================================== ================= =====================
 Term                                 Budget            Simulated
 ==================================== ================= =====================
-Finite loop gain, typical            -0.30 dB          -0.35 dB (21.24 dB)
-Finite loop gain, worst corner       -0.60 dB          -0.39 dB (ss_cold)
-cmim ratio mismatch, 3 sigma         +-0.05 dB         +-0.006 dB
-Resulting gain                       20.93 to 21.63    21.19 to 21.26 dB
+Finite loop gain, typical            -0.30 dB          -0.44 dB (21.14 dB)
+Finite loop gain, worst corner       -0.60 dB          -0.50 dB (ss_cold)
+cmim ratio mismatch, 3 sigma         +-0.05 dB         +-0.008 dB
+Resulting gain                       20.93 to 21.63    21.09 to 21.17 dB
 ==================================== ================= =====================
 
-The OTA's A0 is 50.8 dB at tt (ota_open), a little under the 51.4 dB the budget set, and the
-gain error follows. The ratio mismatch is 1.7e-3 to 2.7e-3 sigma over 20 seeds (caps_mismatch);
-the channel's gain over 20 mismatch samples lies within 21.232 and 21.247 dB at 3 sigma.
+The OTA's open-loop gain at 1 kHz into the channel's load is 47.9 to 48.0 dB on the
+extracted core (``signoff run signoff/ota.toml``), below the 51.4 dB the typical line
+assumed, so the typical gain error is a little larger than budgeted. The worst corner stays
+inside its line. Over 20 mismatch samples the gain lies within 21.134 and 21.150 dB at
+3 sigma.
+
+Output range
+------------
+
+The output must stay within vcm +- 0.15 V (the port table) for the largest test signal, 20 mVpp
+at 1 kHz. Three terms add up:
+
+- the swing, 10 mV times the midband gain, 114 mV;
+- the shift of the mean under signal, which the feedback pseudo-resistor's rectification and
+  the OTA's changed balance give once the mean has settled;
+- the output offset, systematic (the mismatch of the two pseudo-resistor drops) and random.
+
+========= ========== ================== =============== ==================
+Corner    Swing      Settled shift      Excursion       Margin to 150 mV
+========= ========== ================== =============== ==================
+tt        113.8 mV   -0.5 mV            114.3 mV        35.7 mV
+ss_cold   113.0 mV   -14.4 mV           127.4 mV        22.6 mV
+ff_hot    114.4 mV   +0.7 mV            115.2 mV        34.8 mV
+========= ========== ================== =============== ==================
+
+The settled shift includes the systematic offset, -9.2 mV at ss_cold, where the two drops of
+117 and 108 mV differ because the two inputs draw 0.088 and 0.080 pA. The random offset
+over 20 mismatch samples at tt is -6.9 to +4.7 mV at 3 sigma, which the margin holds at
+every corner.
 
 Power
 -----
@@ -98,11 +110,11 @@ At 1.2 V, tt. The limit is 12 uW.
 ============================== ============ ===================================
 Branch                         Budget       Simulated
 ============================== ============ ===================================
-OTA with its bias diode        7.15 uA      7.73 uA (ota_open)
+OTA with its bias diode        7.15 uA      7.62 uA (ota bench, extracted)
 Reference, output included     1.35 uA      1.38 uA (ref_dc)
-Channel                        8.0 uA       10.46 uW, 8.7 uA (power bench)
+Channel                        8.0 uA       10.10 uW, 8.4 uA (power bench)
 ============================== ============ ===================================
 
 The reference is a constant-gm cell, so its current follows 1/R: ibias runs from 0.355 uA at
-ss_cold to 1.00 uA at ff_hot (ref_dc), and the channel draws 21 uW at ff_hot. The power row is
-set at tt only.
+ss_cold to 1.00 uA at ff_hot (ref_dc), and the channel draws about twice as much at ff_hot. The
+power row is set at tt only.

@@ -17,55 +17,77 @@ directly from a 1.08 to 1.32 V supply over 0 to 70 C.
  settle_n ── PMOS switch across each Rps
 ```
 
-Cin is 12 cap_cmim units and Cf one, so the gain is set by a unit ratio of 12 (21.58 dB) less
-the finite loop gain. The pseudo-resistors Rps hold the OTA inputs at DC. The input pair's gate
-tunnelling current is a designed quantity here: the pair is sized where its flicker noise
-meets its gate current, and that current biases the pseudo-resistors, so their forward drop is
-part of the headroom plan and their incremental resistance n·UT/Ig sets the lower band edge.
+Cin is 24 cap_cmim units and Cf two, so the gain is set by a unit ratio of 12 (21.58 dB) less
+the finite loop gain. vcm sits at 0.50 V. The pseudo-resistors Rps hold the OTA inputs at DC.
+The input pair's gate tunnelling current is a designed quantity here: the pair is sized where
+its flicker noise meets its gate current, and that current flows through the pseudo-resistors,
+so their drop is part of the headroom plan. Each pseudo-resistor is three anti-parallel PMOS
+pairs in series, which divides the output swing among them and keeps the rectified shift of
+the mean output small.
 
 | Block | File | Contents |
 |---|---|---|
 | cusp_ref | xschem/cusp_ref.sch | beta-multiplier constant-gm reference, rhigh, start-up branch, PMOS output mirror |
-| cusp_ota | xschem/cusp_ota.sch | symmetrical OTA: NMOS pair on a mirrored tail, PMOS loads mirrored 1:2, NMOS output mirror |
+| cusp_ota | xschem/cusp_ota.sch, layout/cusp_ota.py | symmetrical OTA: NMOS pair on a mirrored tail, PMOS loads mirrored 1:2, NMOS output mirror; drawn |
 | cusp_caps | xschem/cusp_caps.sch | Cin and Cf as 3.33 pF cmim units, output load Co of 5 pF (typed out by xschem/cusp_caps.sh) |
-| cusp_pseudo | xschem/cusp_pseudo.sch | anti-parallel diode-connected PMOS pair and the settle switch |
+| cusp_pseudo | xschem/cusp_pseudo.sch | three anti-parallel diode-connected PMOS pairs in series and the settle switch |
 | cusp_exg | netlist/cusp_exg.spice | hand-written top level with estimated wire loads |
+
+The OTA core with its bias mirror is drawn by layout/cusp_ota.py in three common-centroid rows
+inside one guard ring (doc/cusp_ota_layout.png, written by that script). It is 479 by 64 um,
+because M7/M8 at L 40u set the width of the bottom row and dummies pad the other rows to it.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), every block as transistors,
-in the `signoff run signoff/channel.toml` that `make test` runs, at tt, ss_cold and ff_hot.
-Where a row holds at every corner, the worst corner is named.
+The extracted column is `signoff run signoff/channel.toml` (what `make test` runs), with
+cusp_ota simulated from its extracted layout and the other blocks from their schematics. The
+schematic column is `signoff sim signoff/channel.toml ac noise thd tran loop startup power dc
+cmrr release --schematic --samples 20`. Both are at tt, ss_cold and ff_hot; where a row holds
+at every corner, the worst corner is named.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Midband gain at 1 kHz | 20.0 to 22.0 dB | 21.19 to 21.26 dB | every corner |
-| Upper -3 dB frequency into 2 pF | at least 10 kHz | 62.7 kHz | ss_cold |
-| Input-referred noise, 0.5 Hz to 10 kHz | at most 8 uVrms | 10.2 uVrms, **open** | tt |
-| THD, 20 mVpp at 1 kHz | at most -50 dBc | -50.6 dBc | ff_hot |
-| Loop phase margin | at least 55 deg | 55.6 deg | ff_hot, settle_n low, ADC open |
-| Reference settling 50 us after the ramp | within 2 % | below 1e-5 % | every corner |
-| Supply power | at most 12 uW | 10.46 uW | tt |
-| Transient gain of the whole channel | 20.0 to 22.0 dB | 21.19 to 21.25 dB | every corner |
-| Gain over 20 mismatch samples | 20.0 to 22.0 dB | 21.23 to 21.24 dB | tt |
-| Gain just after settle_n release | 20.0 to 22.0 dB | 21.15 dB | ff_hot |
-| Output excursion at the 20 mVpp peaks | at most 150 mV | 163 mV, **open** | ss_cold |
-| Model against transistors | within 0.3 dB | not built, **open** | |
-| Lower -3 dB frequency (stretch) | at most 1 Hz | 0.024 to 14.6 Hz | ff_hot |
-| Output offset, 3 sigma over mismatch (stretch) | none | -28 to +11 mV | tt |
-| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 73 dB least | tt |
+| Row | Limit | Schematic | Extracted | Where |
+|---|---|---|---|---|
+| Midband gain at 1 kHz | 20.0 to 22.0 dB | 21.09 to 21.17 dB | 21.09 to 21.17 dB | every corner |
+| Upper -3 dB frequency into 2 pF | at least 10 kHz | 52.5 kHz | 51.1 kHz | ss_cold |
+| Input-referred noise, 0.5 Hz to 10 kHz | at most 8 uVrms | 7.05 uVrms | 6.82 uVrms | tt |
+| THD, 20 mVpp at 1 kHz | at most -50 dBc | -53.1 dBc | -53.1 dBc | ff_hot |
+| Loop phase margin | at least 55 deg | 61.3 deg | 60.7 deg | ff_hot, settle_n low, ADC open |
+| Reference settling 50 us after the ramp | within 2 % | below 2e-6 % | below 5e-6 % | every corner, both start-up cases |
+| Reference settling at ss, 1.08 V, 70 C | within 2 % | not run | 7e-5 % | ss_cold at 1.08 V, 70 C |
+| Supply power | at most 12 uW | 10.12 uW | 10.10 uW | tt |
+| Transient gain of the whole channel | 20.0 to 22.0 dB | 21.09 to 21.15 dB | 21.08 to 21.15 dB | every corner |
+| Gain over 20 mismatch samples | 20.0 to 22.0 dB | 21.13 to 21.15 dB | 21.14 to 21.15 dB | tt |
+| Gain just after settle_n release | 20.0 to 22.0 dB | 20.71 dB | 20.71 dB | ff_hot |
+| Output excursion at the 20 mVpp peaks | at most 150 mV | 133 mV | 127 mV | ss_cold |
+| Drift of the settled mean in the thd bench | at most 1 mV/s | 0.44 mV/s | 0.74 mV/s | tt |
+| Lowest output at the peaks | at least 0.32 V | 0.367 V | 0.373 V | ss_cold |
+| Pair VDS | at least 120 mV | 249 mV | 259 mV | ss_cold, tt |
+| Tail VDS | at least 100 mV | 291 mV | 249 mV | ss_cold |
+| Largest input shift | at most 250 mV | 68 mV | 117 mV | ss_cold |
+| Model against transistors | within 0.3 dB | not built, **open** | not built, **open** | |
+| Lower -3 dB frequency (stretch) | at most 1 Hz | 0.015 to 62.2 Hz, **missed** | 0.019 to 62.1 Hz, **missed** | ff_hot |
+| Noise (stretch) | at most 6.5 uVrms | 7.05 uVrms, **missed** | 6.82 uVrms, **missed** | tt |
+| Output offset, 3 sigma over mismatch (stretch) | none | -8.9 to +6.1 mV | -6.9 to +4.7 mV | tt |
+| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 61.6 dB least | 64.6 dB least | tt |
+
+The open-loop gain of the drawn OTA into the channel's load is 47.9 dB at 1 kHz at its worst
+corner, against at least 45.4 dB (`signoff run signoff/ota.toml`, ff_hot), with zero DRC
+errors and an LVS match.
 
 ## Use
 
-On a fresh machine with the tools of the chip image (ngspice, xschem, signoff and the IHP kit
-under $PDK_ROOT):
+On a fresh machine with the tools of the chip image (ngspice, xschem, KLayout, Magic, Netgen,
+signoff and the IHP kit under $PDK_ROOT):
 
-    make sim     # every channel bench at tt, through signoff sim
-    make test    # the project's own tests, then signoff run on each configuration, then the open items
+    make sim      # every channel bench at tt, through signoff sim, on the extracted core
+    make test     # the project's own tests, then signoff run on each configuration, then the open items
 
-`make corners CORNER=ss_cold VDD=1.32 TEMP=70` runs every bench at a crossing, and `make char`
-runs the device and block characterisation decks of bench/char at the three corners. The
-targets layout, drc, lvs, pex, model and datasheet are not built yet and say so.
+`make layout`, `make drc` and `make lvs` draw the core, run the kit's KLayout deck on one
+thread and match it against the schematic; `make pex` extracts it and runs every channel
+bench at tt with it. `make corners CORNER=ss_cold VDD=1.32 TEMP=70` runs every bench at one
+crossing, `make crossings` runs them once at every crossing the ranges allow (outside CI),
+and `make char` runs the device and block characterisation decks of bench/char at the three
+corners. The targets model and datasheet are not built yet and say so.
 
 The sign-off is the `signoff` command, which this project needs as a tool and does not
 contain. Only its last line SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN
@@ -74,6 +96,7 @@ locked limits of the specification are in signoff/channel.limits.toml, an unedit
 
 ## Documents
 
-- doc/error_budget.rst: noise, gain error and power, budget against simulation.
-- doc/design_review.rst: the review of the plan and what covers each finding.
-- doc/design_notes.rst: the failures met in the design, with cause and fix.
+- doc/error_budget.rst: gate current, noise, gain, output range and power, budget against
+  simulation.
+- doc/design_review.rst: the reviews of the plan and what covers each finding.
+- doc/design_notes.rst: the failures met in the design, with cause and fix, and the crossings.
