@@ -132,7 +132,7 @@ lvs: build/netlist/cusp_ota.spice layout
 # layout, so pex extracts it and runs every channel bench at tt on it.
 pex: netlist layout
 	signoff extract signoff/ota.toml cusp_ota
-	@for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt --samples 0 || exit 1; done
+	@$(MAKE) --no-print-directory sim
 
 # NOT BUILT YET
 
