@@ -205,6 +205,54 @@ def settle_figures(ramp_path, zero_path, ramp_end, hold_end, wait, release, band
     return figures
 
 
+# ADC TRACK TIME
+
+def rising_edge(time, control):
+    """Time at which a control first rises through the middle of its swing."""
+    low, high = np.min(control), np.max(control)
+    middle = (low + high) / 2
+    if high <= low or control[0] >= middle or control[-1] <= middle:
+        raise MeasureError("the sampling control has no rising edge")
+    index = int(np.argmax(control >= middle))
+    share = (middle - control[index - 1]) / (control[index] - control[index - 1])
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
+def track_time(path, rising, accuracy=1e-3):
+    """Time from the sampling edge until the capacitor stays within accuracy of its step.
+
+    The rail is the capacitor's voltage at the start of the record and the final
+    value is its last. The settled part of the record must last at least as long
+    as the settling itself, or the last value is not trusted as the final one.
+    """
+    data = read_columns(path, 3)
+    time, control, top = data.T
+    edge = rising_edge(time, control)
+    rail, final = top[0], top[-1]
+    step = final - rail
+    if (step <= 0) if rising else (step >= 0):
+        direction = "rise" if rising else "fall"
+        raise MeasureError(f"{path}: the capacitor goes from {rail:.4g} V to {final:.4g} V, "
+                           f"which is no {direction}")
+    try:
+        settle = settling_time(time, np.abs(top - final), accuracy * abs(step), edge)
+    except MeasureError:
+        raise MeasureError(f"{path}: the capacitor never settles") from None
+    if time[-1] - edge < 2 * settle:
+        raise MeasureError(f"{path}: the capacitor settles {1e9 * settle:.4g} ns after the edge, "
+                           "too late in the record to take its last value as final")
+    return settle, step
+
+
+def track_figures(rise_path, fall_path):
+    """Track time from either rail; track_ns is the longer of the two."""
+    rise, rise_step = track_time(rise_path, True)
+    fall, fall_step = track_time(fall_path, False)
+    return {"track_rise_ns": 1e9 * rise, "track_fall_ns": 1e9 * fall,
+            "track_ns": 1e9 * max(rise, fall),
+            "track_rise_step_v": rise_step, "track_fall_step_v": fall_step}
+
+
 # NOISE BY DEVICE
 
 NOISE_GROUPS = [
@@ -286,6 +334,9 @@ def main(arguments=None):
     settle.add_argument("--band", type=float, default=10e-3)
     settle.add_argument("--reference-min", type=float, required=True)
     settle.add_argument("--reference-band", type=float, default=2.0)
+    track = commands.add_parser("track")
+    track.add_argument("rise_file")
+    track.add_argument("fall_file")
     options = parser.parse_args(arguments)
 
     try:
@@ -303,6 +354,9 @@ def main(arguments=None):
                                          options.cycles, supply)
         elif options.command == "noise-split":
             figures = noise_split(os.path.join(options.dir, options.file))
+        elif options.command == "track":
+            figures = track_figures(os.path.join(options.dir, options.rise_file),
+                                    os.path.join(options.dir, options.fall_file))
         else:
             figures = settle_figures(os.path.join(options.dir, options.file),
                                      os.path.join(options.dir, options.zero_file), options.ramp_end,

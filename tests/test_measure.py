@@ -322,6 +322,116 @@ def test_command_line_prints_figures_and_fails_without_data(tmp_path, capsys):
     assert measure.main(["--dir", str(tmp_path), "tone", "missing.txt"]) == 1
 
 
+# ADC TRACK TIME
+
+EDGE = 1.1005e-6
+
+
+def track_record(path, rail, final, tau, edge=EDGE, moves=EDGE, stop=EDGE + 40e-6, supply=1.2):
+    # The sampling control rises over 1 ns, centred on edge; the capacitor leaves its rail at moves.
+    time = np.unique(np.concatenate([np.linspace(0, stop, 40001), [edge - 0.5e-9, edge + 0.5e-9]]))
+    control = supply * np.clip((time - edge) / 1e-9 + 0.5, 0, 1)
+    top = np.where(time < moves, rail, final + (rail - final) * np.exp(-(time - moves) / tau))
+    write_columns(path, ["time", "v(sample)", "v(adc_top)"], [time, control, top])
+    return str(path)
+
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_track_time_of_known_exponential(tmp_path, tau):
+    path = track_record(tmp_path / "track_rise.txt", 0.0, 0.5, tau)
+    settle, step = measure.track_time(path, True)
+    assert settle == pytest.approx(tau * np.log(1000), rel=1e-3)
+    assert step == pytest.approx(0.5, rel=1e-6)
+
+
+def test_track_time_counts_from_the_sampling_edge(tmp_path):
+    path = track_record(tmp_path / "track_rise.txt", 0.0, 0.5, 2e-6, edge=EDGE, moves=EDGE + 1e-6)
+    settle, _ = measure.track_time(path, True)
+    assert settle == pytest.approx(1e-6 + 2e-6 * np.log(1000), rel=1e-3)
+
+
+def test_track_time_takes_the_last_entry_into_the_band(tmp_path):
+    # In the band from 2 us to 4 us, out on a 2 mV overshoot at 5 us, in for good from 5.75 us.
+    time = np.linspace(0, 30e-6, 30001)
+    after = time - EDGE
+    top = np.interp(after, [0, 2e-6, 4e-6, 5e-6, 6e-6], [0, 0.4999, 0.4999, 0.502, 0.5])
+    control = 1.2 * np.clip(after / 1e-9 + 0.5, 0, 1)
+    path = tmp_path / "track_rise.txt"
+    write_columns(path, ["time", "v(sample)", "v(adc_top)"], [time, control, top])
+    settle, _ = measure.track_time(str(path), True)
+    assert settle == pytest.approx(5.75e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_track_figures_from_both_rails_in_either_order(tmp_path, slower):
+    taus = {"rise": 1e-6, "fall": 1e-6}
+    taus[slower] = 2.5e-6
+    rise = track_record(tmp_path / "track_rise.txt", 0.0, 0.5, taus["rise"])
+    fall = track_record(tmp_path / "track_fall.txt", 1.2, 0.5, taus["fall"])
+    figures = measure.track_figures(rise, fall)
+    assert figures["track_rise_ns"] == pytest.approx(1e9 * taus["rise"] * np.log(1000), rel=1e-3)
+    assert figures["track_fall_ns"] == pytest.approx(1e9 * taus["fall"] * np.log(1000), rel=1e-3)
+    assert figures["track_ns"] == pytest.approx(figures[f"track_{slower}_ns"])
+    assert figures["track_ns"] == pytest.approx(2.5e3 * np.log(1000), rel=1e-3)
+    assert figures["track_rise_step_v"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["track_fall_step_v"] == pytest.approx(-0.7, rel=1e-6)
+
+
+def test_swapped_rails_fail(tmp_path):
+    rise = track_record(tmp_path / "track_rise.txt", 0.0, 0.5, 1e-6)
+    fall = track_record(tmp_path / "track_fall.txt", 1.2, 0.5, 1e-6)
+    with pytest.raises(measure.MeasureError, match="no rise"):
+        measure.track_figures(fall, rise)
+
+
+def test_falling_or_missing_sampling_edge_fails(tmp_path):
+    path = tmp_path / "track_rise.txt"
+    track_record(path, 0.0, 0.5, 1e-6)
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 1] = 1.2 - data[:, 1]
+    write_columns(path, ["time", "v(sample)", "v(adc_top)"], list(data.T))
+    with pytest.raises(measure.MeasureError, match="rising edge"):
+        measure.track_time(str(path), True)
+    data[:, 1] = 0.0
+    write_columns(path, ["time", "v(sample)", "v(adc_top)"], list(data.T))
+    with pytest.raises(measure.MeasureError, match="rising edge"):
+        measure.track_time(str(path), True)
+
+
+def test_record_too_short_for_the_final_value_fails(tmp_path):
+    # 0.1 % takes 13.8 us at tau 2 us, more than half of a 20 us record
+    path = track_record(tmp_path / "track_rise.txt", 0.0, 0.5, 2e-6, stop=EDGE + 20e-6)
+    with pytest.raises(measure.MeasureError, match="too late"):
+        measure.track_time(path, True)
+
+
+def test_track_record_missing_or_garbled_fails(tmp_path):
+    rise = track_record(tmp_path / "track_rise.txt", 0.0, 0.5, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.track_figures(rise, str(tmp_path / "track_fall.txt"))
+    fall = track_record(tmp_path / "track_fall.txt", 1.2, 0.5, 1e-6)
+    with open(fall, "a") as handle:
+        handle.write("4.2e-5 1.2 0.5v\n")
+    with pytest.raises(measure.MeasureError):
+        measure.track_figures(rise, fall)
+    write_columns(tmp_path / "track_fall.txt", ["time", "v(adc_top)"], [np.linspace(0, 4e-5, 100)] * 2)
+    with pytest.raises(measure.MeasureError):
+        measure.track_figures(rise, fall)
+
+
+def test_track_command_line(tmp_path, capsys):
+    track_record(tmp_path / "track_rise.txt", 0.0, 0.5, 1e-6)
+    track_record(tmp_path / "track_fall.txt", 1.2, 0.5, 2e-6)
+    command = ["--dir", str(tmp_path), "track", "track_rise.txt", "track_fall.txt"]
+    assert measure.main(command) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"track_rise_ns", "track_fall_ns", "track_ns", "track_rise_step_v", "track_fall_step_v"}
+    assert float(printed["track_ns"]) == pytest.approx(2e3 * np.log(1000), rel=1e-3)
+    (tmp_path / "track_fall.txt").unlink()
+    assert measure.main(command) == 1
+    assert "track_fall.txt" in capsys.readouterr().err
+
+
 # NOISE BY DEVICE
 
 def write_noise_summary(path, entries):
