@@ -25,9 +25,15 @@ echo "op_guard_detail ref_v $&ref_v xp $&v(xdut.xp) xm $&v(xdut.xm) out $&v(out)
 if guard
   ac dec 20 0.001 10meg
   meas ac gain_db find vdb(out) at=1k
+  let phase = 180 / pi * cph(v(out))
+  meas ac phase_deg find phase at=1k
   let cut = gain_db - 3
   meas ac f_high_hz when vdb(out)=cut fall=last
   meas ac f_low_hz when vdb(out)=cut rise=1
+  let gain_curve = vdb(out)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata gain_curve.txt gain_curve phase
 else
   echo "operating point out of place: no figure"
 end

@@ -1,0 +1,26 @@
+* cusp_pseudo, current noise at its bias
+.param vcm=0.50 vbias=0.50 igate=1p
+
+vsupply vdd 0 {vdd}
+vsettle settle_n 0 {vdd}
+vb b 0 {vcm}
+* The pair's gate draws igate out of a, as it does at xm and xp.
+igate a 0 dc {igate} ac 1
+ca a 0 10p
+xpseudo a b settle_n vdd cusp_pseudo
+.nodeset v(a)={vbias}
+
+.control
+set num_threads=1
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+op
+let v_a = v(a)
+echo "v_a = $&v_a"
+noise v(a) igate dec 5 1 1k
+setplot previous
+let density = inoise_spectrum
+wrdata pseudo_noise.txt density
+.endc
+.end
