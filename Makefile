@@ -6,7 +6,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 PYTHON ?= python3
 
 BLOCKS := cusp_ref cusp_ota cusp_caps cusp_pseudo
-BENCHES := ac noise thd tran loop startup power dc cmrr release
+BENCHES := ac noise thd tran loop startup power dc cmrr release track model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAR_DECKS := $(wildcard bench/char/*.spice)
 
@@ -134,10 +134,29 @@ pex: netlist layout
 	signoff extract signoff/ota.toml cusp_ota
 	@$(MAKE) --no-print-directory sim
 
-# NOT BUILT YET
+# MODEL
 
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
+# The model bench takes the parameters from the blocks at tt, and the model then carries the
+# ECG-like record of tests/cases with its noise on. Icarus spends about 40 us of CPU a step,
+# so the 8 s record at a 2 us step runs for about three minutes.
+MODEL_PARAMS := build/model/blocks/spec/model/tt/cusp_exg_params.svh
+MODEL_RECORD := tests/cases/ecg_beat.txt
+
+model: netlist layout
+	@rm -rf build/model
+	signoff sim signoff/channel.toml model --corner tt --samples 0 --out build/model/blocks
+	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) --input $(MODEL_RECORD) --step 2e-6 --noise 1 \
+	  --decimate 10 --out build/model
+
+# DATASHEET
+
+# Gain curves at the three corners, the noise density at tt, the track times into the ADC's
+# capacitor (one call runs each bench at every corner), the model's response to the ECG-like
+# record and the drawn core.
+datasheet: model
+	signoff sim signoff/channel.toml ac noise track --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
+	$(PYTHON) doc/plots.py --runs build/datasheet/spec --model build/model --record $(MODEL_RECORD) --out doc
+	cp build/layout/cusp_ota.png doc/cusp_ota_layout.png
 
 clean:
 	rm -rf build

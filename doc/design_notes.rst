@@ -166,6 +166,53 @@ excursion missed 150 mV. With three series pairs at L 0.3u and the bench startin
 settled mean, the excursion is 114, 127 and 115 mV (tt, ss_cold, ff_hot), with a drift of at
 most 0.74 mV/s (thd bench, extracted core). The error budget gives the terms.
 
+Behavioural model
+-----------------
+
+- **The upper band edge came out a third low.** The first model had the OTA's
+  transconductance flat, and its band edge was the single-pole one, 61 kHz at tt against
+  91.5 kHz on transistors. The OTA's transconductance already lags 28 degrees at 100 kHz (the
+  mirror poles of the long M5/M6 and M7/M8). The model now carries one equivalent pole, F_P2,
+  read where the phase of the transconductance reaches -45 degrees (168 kHz at tt, 136 kHz at
+  ss_cold), and its band edge is 88 kHz at tt, 52 kHz at ss_cold and 154 kHz at ff_hot against
+  91.5, 51.1 and 172 kHz (model bench).
+- **The gate current read through a voltage source was noise.** At ss_cold the current of
+  the source that held the OTA input came out as 3.6 fA, the size of a rounding error, where a
+  10 Gohm feed reads 9 fA at the same level. A source's current is a solved branch current,
+  held only to the solver's current tolerance (abstol, 1 pA). The model bench feeds both
+  inputs through 10 Gohm and takes the current from the drop, which is held to microvolts.
+- **The input level did not converge by iteration.** The drop across a pseudo-resistor moves
+  the input level, which moves the gate current, and at ss_cold the loop gain of that
+  iteration is about one, so two passes jumped between 0.33 and 0.65 V. The bench now sweeps
+  the gate current over the input level and takes the level where the pseudo-resistor's law
+  and the gate current agree.
+- **The blocks and the channel disagree on the input level at ss_cold.** From the blocks the
+  inputs sit 85 mV below vcm (gate current 60 fA), where the channel's own operating point
+  puts them 117 mV below (88 fA through the ammeters). The drain, tail and bias voltages of the
+  pair agree to 1 mV in both, so the difference is in the femtoampere solution of the
+  high-impedance input nodes, not in the circuit. The model's lower band edge at ss_cold is
+  0.016 Hz against 0.019 Hz on transistors; at tt and ff_hot both agree within 1 %.
+- **A transconductance criterion gave the rails as the output range.** Near either rail the
+  output device in triode still passes half the signal current, so the transconductance
+  never falls below half. The output range is now where the OTA's open-loop gain stays within
+  6 dB of its value at vcm: 0.255 to 0.965 V at tt.
+- **Icarus spends about 40 us of CPU on a step.** Eight seconds of record at a 1 us step
+  takes five and a half minutes. The comparison bench runs 20 ms at 0.5 us; ``make model``
+  runs the 8 s record at 2 us, where the model's gain at 50 kHz is within 0.14 dB of its
+  continuous-time value, in about three minutes.
+
+Layout rules
+------------
+
+- **The kit's deck misses a gap between two wide lines.** Its wide-line spacing checks (M1.e,
+  Mn.e, Mn.f and TM2.bR) are written against the whole layer with KLayout's shielding, which
+  hides a gap whose both sides are wide: two 0.31 um Metal1 lines 0.19 um apart over 5 um give
+  no marker. Our rule script (layout/ihp_rules.py) checks wide lines among themselves and the
+  rest against them, and measures LU.b as a true 20 um distance from every part of the N+
+  area. The drawn core has no violation of either. Every Metal1 line of the core is 0.31 um and
+  so counts as wide. Its nearest gap beside one over a run above 1 um is 0.74 um, and its
+  farthest N+ lies 14.4 um from the guard ring.
+
 Crossings
 ---------
 

@@ -1,0 +1,225 @@
+cusp-exg datasheet
+==================
+
+cusp-exg is one channel of the analog front end of a wearable ECG patch: a capacitively
+coupled amplifier in IHP SG13G2 with sg13_lv devices. It gives 21.1 dB of midband gain up to
+more than 50 kHz, with 6.8 uVrms of input noise from 0.5 Hz to 10 kHz, draws 10.1 uW from
+1.2 V, and drives the patch ADC's 2 pF sampling capacitor directly.
+
+Design
+------
+
+::
+
+   inp ──┤Cin├──┬── xp ──(+)┐
+                │           │  cusp_ota ──┬── out ──┬── 2 pF ADC (switched)
+   vcm ──┬──────┼──Cf───────┤             │         └── Co
+         └─ Rps ┘           │             │
+   inn ──┤Cin├──┬── xm ──(−)┘             │
+                ├──Cf─────────────────────┤
+                └─ Rps ───────────────────┘
+   cusp_ref ── ibias ──> cusp_ota
+   settle_n ── PMOS switch across each Rps
+
+The input capacitors Cin (24 cap_cmim units of 3.33 pF) and the feedback capacitors Cf
+(two units) set the gain to the unit ratio of 12, less the finite loop gain of the OTA. The
+OTA is a symmetrical single stage: an NMOS pair on a mirrored tail, PMOS diode loads mirrored
+1:2 and an NMOS output mirror, biased by a constant-gm beta-multiplier reference. Each
+pseudo-resistor Rps is three anti-parallel diode-connected PMOS pairs in series. It holds
+the OTA inputs at DC, carries the pair's gate current, and with Cf sets the lower band edge.
+The settle switch across each Rps (1.0 to 2.6 Mohm) is closed while settle_n is low, so the
+inputs settle within the 500 us hold after power-up instead of over the seconds that Rps
+alone would take. The OTA core with its bias mirror is drawn in common-centroid
+rows and extracted (figure 4).
+
+Sources and runs
+----------------
+
+Every figure below names its source and its run:
+
+- **extracted**: cusp_ota from its drawn layout, extracted by Magic (capacitance only); the
+  reference, capacitors and pseudo-resistors from their schematics.
+- **schematic**: all four blocks from their schematics, with estimated wire loads.
+- **model**: the behavioural model, with parameters from block simulations at the corner.
+
+============ ===========================================================================
+Run          Command
+============ ===========================================================================
+sign-off     ``signoff run signoff/channel.toml``, every row at every corner (extracted)
+schematic    ``signoff sim signoff/channel.toml ac noise thd tran loop startup power dc``
+             ``cmrr release --schematic --samples 20``
+datasheet    ``make datasheet``: ``signoff sim signoff/channel.toml ac noise track`` at the
+             three corners (extracted), then ``make model``
+model        ``make model``: the model bench at tt, then the model on the 8 s ECG-like record
+============ ===========================================================================
+
+============ ========= ======== ======== ====================
+Corner       Process   Supply   Temp.    Resistors, capacitors
+============ ========= ======== ======== ====================
+tt           tt        1.20 V   27 C     typical
+ss_cold      ss        1.08 V   0 C      wcs
+ff_hot       ff        1.32 V   70 C     bcs
+============ ========= ======== ======== ====================
+
+Ports
+-----
+
+========== ========= ==============================================================
+Port       Type      Description
+========== ========= ==============================================================
+vdd        supply    1.08 to 1.32 V
+vss        ground
+inp, inn   input     differential input from the electrodes, AC-coupled through Cin
+vcm        input     common-mode reference, 0.50 V; draws under 1 pA
+settle_n   input     low closes the settle switches; high in normal operation
+out        output    amplified signal about vcm, into the ADC's sampling capacitor
+========== ========= ==============================================================
+
+Operating conditions
+--------------------
+
+==================================== ===================================================
+Condition                            Value
+==================================== ===================================================
+Supply                               1.08 to 1.32 V
+Temperature                          0 to 70 C
+vcm                                  0.50 V, from a source of up to 10 kohm
+Electrodes                           51 kohm in parallel with 47 nF each, with half-cell
+                                     offsets of up to 0.3 V
+Load                                 the ADC's 2 pF behind its sampling switch
+settle_n                             low for 500 us from the end of the supply ramp
+Signal                               up to 20 mVpp differential for -50 dBc THD
+==================================== ===================================================
+
+Results
+-------
+
+================================== ======================= ========== ========= ============
+Parameter                          Value                   Source     Run       Corner
+================================== ======================= ========== ========= ============
+Midband gain at 1 kHz              21.09 to 21.17 dB       extracted  sign-off  every corner
+Gain over 20 mismatch samples      21.134 to 21.150 dB     extracted  sign-off  tt, 3 sigma
+Upper -3 dB frequency into 2 pF    51.1 kHz least          extracted  sign-off  ss_cold
+Lower -3 dB frequency              0.019 Hz                extracted  sign-off  ss_cold
+                                   0.82 Hz                 extracted  sign-off  tt
+                                   62 Hz                   extracted  sign-off  ff_hot
+Input noise, 0.5 Hz to 10 kHz      6.82 uVrms              extracted  sign-off  tt
+                                   7.05 uVrms              schematic  schematic tt
+THD, 20 mVpp at 1 kHz              -53.1 dBc worst         extracted  sign-off  ff_hot
+Loop phase margin                  60.7 deg least          extracted  sign-off  ff_hot
+Reference settling, 50 us after    within 2.1e-6 %         extracted  sign-off  every corner
+the supply ramp
+Supply power                       10.10 uW                extracted  sign-off  tt
+Output excursion, 20 mVpp          127 mV from vcm         extracted  sign-off  ss_cold
+Output offset                      -6.9 to +4.7 mV         extracted  sign-off  tt, 3 sigma
+CMRR at 50 Hz                      64.6 dB least           extracted  sign-off  tt, 3 sigma
+Model gain against transistors     within 0.019 dB         model      sign-off  every corner
+Layout rules LU.b and wide-line    0 violations            drawn core sign-off
+spacing
+================================== ======================= ========== ========= ============
+
+The lower band edge follows the pseudo-resistors' subthreshold current, which spreads over
+three decades from ss_cold to ff_hot. At ff_hot it is 62 Hz, so an ECG record at that corner
+loses its low frequencies.
+
+.. figure:: gain.png
+
+   Figure 1. Gain into the 2 pF load at the three corners (extracted, datasheet run).
+
+.. figure:: noise.png
+
+   Figure 2. Input-referred noise density (extracted, datasheet run, tt).
+
+ADC interface
+-------------
+
+The ADC samples out directly onto its 2 pF capacitor. When the sampling switch closes, the
+capacitor shares its charge with the 11 pF on out, and the channel's own loop restores out.
+The track time is counted from the switch's edge until the capacitor stays within 0.1 % of
+its step. The capacitor is reset to either rail before each sample, and the switches are
+drawn from the kit's devices (a transmission gate of about 1 kohm at tt).
+
+============ =================== =================== =======================
+Corner       Reset to 0 V        Reset to vdd        Source, run
+============ =================== =================== =======================
+tt           7.75 us             7.79 us             extracted, datasheet
+ss_cold      15.63 us            15.64 us            extracted, datasheet
+ff_hot       6.01 us             6.00 us             extracted, datasheet
+============ =================== =================== =======================
+
+The ADC must track for at least 15.7 us. It must accept 0.35 to 0.65 V, vcm +- 150 mV, which
+the output excursion row bounds for the 20 mVpp test signal. Beyond that range out stays
+linear, with the OTA's open-loop gain within 6 dB of its value at vcm, between the levels
+below (model, from the OTA block at each corner):
+
+============ ================== ======================
+Corner       Linear range       Source, run
+============ ================== ======================
+tt           0.255 to 0.965 V   model bench, sign-off
+ss_cold      0.200 to 0.890 V   model bench, sign-off
+ff_hot       0.350 to 1.010 V   model bench, sign-off
+============ ================== ======================
+
+Behavioural model
+-----------------
+
+model/cusp_exg.sv is a real-number SystemVerilog model of the channel, stepped at a fixed
+time step. Its parameters come from simulations of the blocks at the same corner, made by
+the model bench (model/model_bench.py): the capacitors and their parasitics from cusp_caps
+and the fixture's ADC capacitor; the OTA's transconductance and its equivalent second pole,
+output resistance, input and output capacitance, source and sink currents, linear output
+range and input noise from the extracted cusp_ota with its reference; the pseudo-resistor's
+current law and current noise from cusp_pseudo; and the pair's gate current, which sets the
+pseudo-resistors' operating point. The model holds:
+
+- the midband gain with the OTA's finite transconductance, output resistance and load;
+- both band edges, the upper with the OTA's second pole and the lower from the
+  pseudo-resistor's exponential law at its operating point;
+- the DC drop from the gate current and the rectified shift of the mean output under a
+  sustained signal, which the same law gives;
+- slewing at the OTA's source and sink currents, and clipping at the linear output range;
+- the OTA's white and flicker input noise and the pseudo-resistors' current noise.
+
+It leaves out the OTA's gradual transconductance curve (THD comes from the transistors), the
+common-mode input and CMRR, mismatch, the reference, the settle switches, the ADC's switched
+sampling (its 2 pF is a fixed load) and the voltage coefficients of the capacitors.
+
+It runs on Icarus Verilog, which compiles the model in 0.01 s with no C++ build and reads and
+writes the records directly. A step takes about 40 us of CPU, so the bench's 20 ms tone takes
+about 2 s and the 8 s record about three minutes at a 2 us step. Verilator runs the same
+files about 50 times faster after a 12 s build; at these lengths that is not needed.
+
+============ =========== =========== ============ ============ ============ ============
+Corner       Gain model  Gain trans. f_high model f_high trans f_low model  f_low trans.
+============ =========== =========== ============ ============ ============ ============
+tt           21.157 dB   21.143 dB   88 kHz       92 kHz       0.82 Hz      0.82 Hz
+ss_cold      21.104 dB   21.085 dB   52 kHz       51 kHz       0.016 Hz     0.019 Hz
+ff_hot       21.184 dB   21.169 dB   154 kHz      172 kHz      62 Hz        62 Hz
+============ =========== =========== ============ ============ ============ ============
+
+The model's columns come from the model bench of the sign-off run, the transistors' from the
+channel's ac bench on the extracted core in the same bench. The model's band edges are those
+of its own equations linearised at the operating point. At ss_cold the blocks put the inputs
+85 mV below vcm, where the whole channel puts them 117 mV below, so the model's lower band
+edge is lower there.
+
+On the 8 s ECG-like record (tests/cases/ecg_beat.txt, 1.5 mV R waves at 72 beats a minute
+with 0.2 mV of baseline wander), with its noise on, the model's out has a mean of 0.5001 V and
+stays within 0.494 and 0.517 V (model, model run, tt).
+
+.. figure:: ecg.png
+
+   Figure 3. The ECG-like record and the model's out (model, model run, tt).
+
+Layout
+------
+
+The OTA core with its bias mirror is 479 by 64 um. The input pair is drawn D-A-B-B-A-D, the
+output mirror sits as an ABBA group on the symmetry axis, the tail mirror is split to both
+outer ends, and dummies pad every row to equal width. It has no DRC error, matches its
+schematic in LVS (``signoff run signoff/ota.toml``), and has no violation of LU.b or of the
+wide-line spacing rules in our own rule script.
+
+.. figure:: cusp_ota_layout.png
+
+   Figure 4. The drawn OTA core (layout/cusp_ota.py).

@@ -64,7 +64,8 @@ at every corner, the worst corner is named.
 | Pair VDS | at least 120 mV | 249 mV | 259 mV | ss_cold, tt |
 | Tail VDS | at least 100 mV | 291 mV | 249 mV | ss_cold |
 | Largest input shift | at most 250 mV | 68 mV | 117 mV | ss_cold |
-| Model against transistors | within 0.3 dB | not built, **open** | not built, **open** | |
+| Model against transistors | within 0.3 dB | not run | 0.019 dB | ss_cold |
+| Layout rules LU.b and wide-line spacing (own script) | no violation | | 0 | drawn core |
 | Lower -3 dB frequency (stretch) | at most 1 Hz | 0.015 to 62.2 Hz, **missed** | 0.019 to 62.1 Hz, **missed** | ff_hot |
 | Noise (stretch) | at most 6.5 uVrms | 7.05 uVrms, **missed** | 6.82 uVrms, **missed** | tt |
 | Output offset, 3 sigma over mismatch (stretch) | none | -8.9 to +6.1 mV | -6.9 to +4.7 mV | tt |
@@ -73,6 +74,10 @@ at every corner, the worst corner is named.
 The open-loop gain of the drawn OTA into the channel's load is 47.9 dB at 1 kHz at its worst
 corner, against at least 45.4 dB (`signoff run signoff/ota.toml`, ff_hot), with zero DRC
 errors and an LVS match.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions
+and results with the source and run of each figure, the ADC interface (a track time of at
+most 15.7 us into the 2 pF, at ss_cold) and the behavioural model.
 
 ## Use
 
@@ -87,7 +92,13 @@ thread and match it against the schematic; `make pex` extracts it and runs every
 bench at tt with it. `make corners CORNER=ss_cold VDD=1.32 TEMP=70` runs every bench at one
 crossing, `make crossings` runs them once at every crossing the ranges allow (outside CI),
 and `make char` runs the device and block characterisation decks of bench/char at the three
-corners. The targets model and datasheet are not built yet and say so.
+corners.
+
+`make model` takes the model's parameters from the blocks at tt (the model bench) and runs
+the real-number model, model/cusp_exg.sv on Icarus Verilog, on the 8 s ECG-like record of
+tests/cases; the output record and its spectrum go to build/model. `make datasheet` runs the
+ac, noise and track benches at the three corners and `make model`, and redraws the plots of
+doc/ with doc/plots.py, which needs matplotlib (`pip install matplotlib`).
 
 The sign-off is the `signoff` command, which this project needs as a tool and does not
 contain. Only its last line SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN
@@ -96,6 +107,7 @@ locked limits of the specification are in signoff/channel.limits.toml, an unedit
 
 ## Documents
 
+- doc/datasheet.rst: the channel's datasheet.
 - doc/error_budget.rst: gate current, noise, gain, output range and power, budget against
   simulation.
 - doc/design_review.rst: the reviews of the plan and what covers each finding.
