@@ -196,6 +196,10 @@ Behavioural model
   output device in triode still passes half the signal current, so the transconductance
   never falls below half. The output range is now where the OTA's open-loop gain stays within
   6 dB of its value at vcm: 0.255 to 0.965 V at tt.
+- **The model follows the capacitor array.** With the planted fault that ties one Cf unit to
+  vcm (tests/faults/cf_unit_on_vcm.patch), the model bench run once on the patched copy gives
+  26.77 dB at tt against 26.76 dB on transistors, so the model's gain moves with the array
+  and its error stays at 0.015 to 0.022 dB over the three corners.
 - **Icarus spends about 40 us of CPU on a step.** Eight seconds of record at a 1 us step
   takes five and a half minutes. The comparison bench runs 20 ms at 0.5 us; ``make model``
   runs the 8 s record at 2 us, where the model's gain at 50 kHz is within 0.14 dB of its
