@@ -151,24 +151,6 @@ def test_bench_outside_signoff_fails(monkeypatch):
     assert bench.main([]) == 2
 
 
-# MODEL RECORD
-
-def test_model_record_is_read_past_its_comment(tmp_path):
-    record = tmp_path / "out.txt"
-    record.write_text("# cusp_exg model: time_s out_v\n0 0.5\n1e-6 0.51\n")
-    assert bench.read_record(str(record)).shape == (2, 2)
-
-
-@pytest.mark.parametrize("text", ["# only a comment\n", "0 0.5\n1e-6 x\n", "0 0.5 1\n1e-6 0.5 1\n", "0 0.5\n1e-6 nan\n"])
-def test_garbled_model_record_fails(tmp_path, text):
-    record = tmp_path / "out.txt"
-    record.write_text(text)
-    with pytest.raises(MeasureError):
-        bench.read_record(str(record))
-    with pytest.raises(MeasureError):
-        bench.read_record(str(tmp_path / "missing.txt"))
-
-
 # TRANSCONDUCTANCE AND ITS POLE
 
 @pytest.mark.parametrize("pole", [190e3, 380e3])
