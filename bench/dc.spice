@@ -30,8 +30,8 @@ if guard
   let drop_xp_mv = 1e3 * (v(vcm) - v(xdut.xp))
   let drop_xm_mv = 1e3 * (v(out) - v(xdut.xm))
   let tail_vds_mv = 1e3 * v(xdut.xota.tail)
-  let vds_minus = v(xdut.xota.x1) - v(xdut.xota.tail)
-  let vds_plus = v(xdut.xota.x2) - v(xdut.xota.tail)
+  let vds_minus = v(xdut.xota.d1) - v(xdut.xota.tail)
+  let vds_plus = v(xdut.xota.d2) - v(xdut.xota.tail)
   let pair_vds_mv = 1e3 * (vds_minus + vds_plus - abs(vds_minus - vds_plus)) / 2
   echo "ig_xp_pa = $&ig_xp_pa"
   echo "ig_xm_pa = $&ig_xm_pa"

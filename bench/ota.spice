@@ -1,15 +1,16 @@
 cusp_ota open-loop gain into the channel's output load
 
 * SUPPLY AND BIAS
+* The core is biased by the channel's own reference, whose current and vcasc follow the
+* corner; the cascode clamp and the tail current depend on both.
+.include build/netlist/cusp_ref.spice
 vsupply vdd 0 {vdd}
-ireference mirror_gate 0 0.55u
-xreference mirror_gate mirror_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-xsource ibias mirror_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
+xref vdd 0 ibias vcasc cusp_ref
 
 * OTA AND LOAD
 * The output sees Co, the ADC's sampling capacitor, and Cf in series with Cin and the
 * input parasitics (6.2 pF), each a cmim so that it follows the corner.
-xota vdd 0 plus minus out ibias cusp_ota
+xota vdd 0 plus minus out ibias vcasc cusp_ota
 xco out 0 cap_cmim w=57.68u l=57.68u
 xadc out 0 cap_cmim w=36.5u l=36.5u
 xfeedback out 0 cap_cmim w=64.2u l=64.2u
@@ -25,13 +26,15 @@ cminus minus 0 1
 
 .control
 set num_threads=1
-save out plus vsupply#branch
+save out plus vsupply#branch xota.tail xota.d1 xota.d2
 
 op
 let out_dc = v(out)
-let ota_ua = -i(vsupply) * 1e6 - 0.55
+let supply_ua = -i(vsupply) * 1e6
+let pair_vds_mv = 1e3 * (min(v(xota.d1), v(xota.d2)) - v(xota.tail))
 echo "out_v = $&out_dc"
-echo "ota_ua = $&ota_ua"
+echo "supply_ua = $&supply_ua"
+echo "pair_vds_mv = $&pair_vds_mv"
 
 * A wrong operating point gives a gain that means nothing, so none is printed.
 set settled = 0

@@ -9,8 +9,8 @@
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-xref vdd 0 ibias cusp_ref
-xota vdd 0 plus minus out ibias cusp_ota
+xref vdd 0 ibias vcasc cusp_ref
+xota vdd 0 plus minus out ibias vcasc cusp_ota
 
 * TERMINALS
 * Both inputs sit at the common mode that the pseudo-resistors' drop gives, and out is

@@ -2,8 +2,8 @@
 .param level=0.50
 
 vsupply vdd 0 {vdd}
-xref vdd 0 ibias cusp_ref
-xota vdd 0 plus minus out ibias cusp_ota
+xref vdd 0 ibias vcasc cusp_ref
+xota vdd 0 plus minus out ibias vcasc cusp_ota
 vout out 0 dc {level}
 
 * A femtoampere current through a voltage source is below the solver's current

@@ -3,8 +3,8 @@
 .subckt cusp_exg vdd vss inp inn vcm settle_n out
 
 * BLOCKS
-xref vdd vss ibias cusp_ref
-xota vdd vss xp xm out ibias cusp_ota
+xref vdd vss ibias vcasc cusp_ref
+xota vdd vss xp xm out ibias vcasc cusp_ota
 xcaps inp inn xp xm out vcm vss cusp_caps
 xpseudo_p xp vcm settle_n vdd cusp_pseudo
 xpseudo_m xm out settle_n vdd cusp_pseudo
@@ -13,6 +13,7 @@ xpseudo_m xm out settle_n vdd cusp_pseudo
 * Estimated from the floorplan: the OTA core sits beside the capacitor array, the
 * reference beside the OTA, about 100 um of Metal2 on each joining net.
 xwire_ibias ibias vss cparasitic c=8f
+xwire_vcasc vcasc vss cparasitic c=8f
 xwire_xp xp vss cparasitic c=12f
 xwire_xm xm vss cparasitic c=12f
 xwire_out out vss cparasitic c=20f

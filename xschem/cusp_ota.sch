@@ -7,10 +7,11 @@ E {}
 T {PORTS} -420 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -460 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -420 0 0 {name=p3 lab=plus}
-C {iopin.sym} -400 -380 0 0 {name=p4 lab=minus}
-C {iopin.sym} -400 -340 0 0 {name=p5 lab=out}
-C {iopin.sym} -400 -300 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -400 -420 0 0 {name=p3 lab=plus}
+C {ipin.sym} -400 -380 0 0 {name=p4 lab=minus}
+C {opin.sym} -400 -340 0 0 {name=p5 lab=out}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -400 -260 0 0 {name=p7 lab=vcasc}
 T {PMOS LOADS AND MIRRORS} 260 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M3 l=20u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -50,14 +51,14 @@ C {lab_pin.sym} 1520 -400 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {dummies, off: row ends} 1260 -340 0 0 0.2 0.2 {}
 T {INPUT PAIR} 460 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M1 l=1.5u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=minus}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {450 um2: pair flicker against gate shot noise
 L 1.5u: low VGS keeps the channel tunnelling down} 440 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M2 l=1.5u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 0 {name=l29 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 920 -130 0 0 {name=l29 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 880 -100 0 0 {name=l30 sig_type=std_logic lab=plus}
 C {lab_pin.sym} 920 -70 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
@@ -73,6 +74,21 @@ C {lab_pin.sym} 1480 -100 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -70 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -100 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {dummies, off: one finger at each row end} 1260 -40 0 0 0.2 0.2 {}
+T {PAIR CASCODES} 1700 -220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M1C l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -130 0 0 {name=l65 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1680 -100 0 0 {name=l66 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} 1720 -70 0 0 {name=l67 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1720 -100 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {Holds M1's drain near 0.6 V at fast, hot and 1.32 V, where
+gate-drain tunnelling into the input node grows with the drain's height.
+Wide and short: at slow and typical vcasc puts it in triode, out of the way.} 1640 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -100 0 0 {name=M2C l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -130 0 0 {name=l69 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2080 -100 0 0 {name=l70 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} 2120 -70 0 0 {name=l71 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 2120 -100 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {as M1C} 2060 -40 0 0 0.2 0.2 {}
 T {TAIL AND OUTPUT MIRRORS} 60 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MB l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l41 sig_type=std_logic lab=ibias}

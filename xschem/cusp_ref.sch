@@ -8,6 +8,7 @@ T {PORTS} -340 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=ibias}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=vcasc}
 
 T {PMOS MIRROR} -20 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=8u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -71,6 +72,34 @@ C {lab_pin.sym} 920 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {weak pull-up, under 50 nA once started} 940 -60 0 0 0.2 0.2 {}
 T {One long device is used instead of a series stack, because the inner nodes of a} 940 -110 0 0 0.2 0.2 {}
 T {stack drive the operating point into gmin stepping.} 940 -90 0 0 0.2 0.2 {}
+
+T {CASCODE BIAS} 1160 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M6 l=8u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l36 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1220 30 0 0 {name=l37 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} 1220 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
+T {ng 2 to 8: 0.1 uA} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MC1 l=3.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 0 {name=l39 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} 1180 250 0 0 {name=l40 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} 1220 280 0 0 {name=l41 sig_type=std_logic lab=cmid1}
+C {lab_pin.sym} 1220 250 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MC2 l=3.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 0 {name=l43 sig_type=std_logic lab=cmid1}
+C {lab_pin.sym} 1180 400 0 0 {name=l44 sig_type=std_logic lab=cmid1}
+C {lab_pin.sym} 1220 430 0 0 {name=l45 sig_type=std_logic lab=cmid2}
+C {lab_pin.sym} 1220 400 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 550 0 0 {name=MC3 l=3.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 520 0 0 {name=l47 sig_type=std_logic lab=cmid2}
+C {lab_pin.sym} 1180 550 0 0 {name=l48 sig_type=std_logic lab=cmid2}
+C {lab_pin.sym} 1220 580 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 550 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {Three NMOS diodes: vcasc is three threshold voltages, high at slow
+and cold and low at fast and hot, so the pair cascodes clamp the pair's
+drains only at fast and hot, with 0.13 V on the pair. The reference
+current rises 1.8 times at ff_hot, so short diodes keep vcasc near
+their threshold voltages instead of their overdrive.} 1240 600 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} -20 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}

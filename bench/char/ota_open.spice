@@ -10,8 +10,15 @@ ireference mirror_gate 0 0.55u
 xreference mirror_gate mirror_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
 xsource ibias mirror_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
 
+* CASCODE BIAS
+* A copy of the reference's vcasc stack: three NMOS diodes at 0.1 uA.
+icascode_bias 0 vcasc 0.1u
+xcascode_top vcasc vcasc cascode_upper 0 sg13_lv_nmos w=0.3u l=3.3u ng=1 m=1
+xcascode_middle cascode_upper cascode_upper cascode_lower 0 sg13_lv_nmos w=0.3u l=3.3u ng=1 m=1
+xcascode_bottom cascode_lower cascode_lower 0 0 sg13_lv_nmos w=0.3u l=3.3u ng=1 m=1
+
 * OTA AND LOAD
-xota vdd 0 plus minus out ibias cusp_ota
+xota vdd 0 plus minus out ibias vcasc cusp_ota
 cload out 0 10p
 
 * INPUT
