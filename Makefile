@@ -80,17 +80,18 @@ crossings: netlist layout
 	      --out build/signoff/crossings/ota.$$corner.$$vdd.$$temp || status=1 ;; esac; \
 	done; exit $$status
 
-# Device and block characterisation, at the three corners of the specification.
+# Device and block characterisation, at the three corners of the specification and at
+# slow and fast with 1.08 V and 70 C, where the input node's current and headroom are tightest.
 char: netlist
 	@status=0; \
-	for corner in "tt typ 1.2 27" "ss wcs 1.08 0" "ff bcs 1.32 70"; do \
-	  set -- $$corner; folder=build/char/$$1_$$4; mkdir -p $$folder; \
+	for corner in "tt typ 1.2 27" "ss wcs 1.08 0" "ff bcs 1.32 70" "ss wcs 1.08 70" "ff bcs 1.08 70"; do \
+	  set -- $$corner; folder=build/char/$$1_$$3_$$4; mkdir -p $$folder; \
 	  bench/char/corner.sh $$1 $$2 $$3 $$4 > $$folder/corner.spice; cp $(SPICEINIT) $$folder/.spiceinit; \
 	  for deck in $(CHAR_DECKS); do \
 	    name=$$(basename $$deck .spice); \
 	    (cd $$folder && PDK=ihp-sg13g2 ngspice -b ../../../$$deck > $$name.log 2>&1) \
 	      || { echo "char: $$deck failed at $$folder"; status=1; }; \
-	    grep -E '^[a-z_0-9]+ += ' $$folder/$$name.log | sed "s|^|$$name $$1_$$4: |"; \
+	    grep -E '^([a-z_0-9]+ += |[a-z_]+_sweep )' $$folder/$$name.log | sed "s|^|$$name $$1_$$3_$$4: |"; \
 	  done; \
 	done; exit $$status
 

@@ -23,7 +23,8 @@ celectrode_b lead_b body 47n
 
 * REFERENCE AND CONTROL FEEDS
 vbody body_src 0 dc 0.80 ac {body_ac}
-vvcm vcm_src 0 dc 0.50
+.param vcm_level=0.50
+vvcm vcm_src 0 dc {vcm_level}
 rvcm vcm_src vcm 10k
 rsettle settle_src settle_n 10k
 

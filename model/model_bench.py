@@ -15,7 +15,6 @@ from measure import MeasureError, read_columns  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import run_model  # noqa: E402
 
-VCM = 0.50            # common-mode input, as the channel's fixture drives vcm
 TONE_HZ = 1e3
 TONE_V = 1e-3         # small enough that slew and clipping stay out of the gain
 TONE_DT = 0.5e-6
@@ -24,6 +23,21 @@ FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 # SIMULATION
+
+def fixture_level(path, name="vcm_level"):
+    """The one .param line of the channel's fixture that sets a level, such as vcm's."""
+    with open(path) as handle:
+        values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", handle.read(), re.MULTILINE)
+    if len(values) != 1:
+        raise MeasureError(f"{path}: {len(values)} lines set {name}, not one")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} is not a number: {values[0]}") from None
+
+
+VCM = fixture_level(os.path.join(ROOT, "bench", "fixture.spice"))
+
 
 def read_figures(text, names, source):
     """Pick 'name = number' lines out of a log; every name asked for must be there."""

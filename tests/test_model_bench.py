@@ -24,6 +24,27 @@ def test_missing_or_garbled_figure_fails(log):
         bench.read_figures(log, ("gm_plus", "c_in"), "log")
 
 
+# VCM FROM THE FIXTURE
+
+def test_fixture_level_is_read(tmp_path):
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text("* feeds\n.param vcm_level=0.55\nvvcm vcm_src 0 dc {vcm_level}\n")
+    assert bench.fixture_level(str(fixture)) == 0.55
+
+
+@pytest.mark.parametrize("text", ["vvcm vcm_src 0 dc 0.50\n", ".param vcm_level=0.5\n.param vcm_level=0.6\n",
+                                  ".param vcm_level=half\n"])
+def test_missing_repeated_or_garbled_level_fails(tmp_path, text):
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text(text)
+    with pytest.raises(MeasureError):
+        bench.fixture_level(str(fixture))
+
+
+def test_channel_fixture_sets_vcm():
+    assert bench.VCM == 0.50
+
+
 # PSEUDO-RESISTOR LAW
 
 def law_sweep(i0, vf, vr, ileak):

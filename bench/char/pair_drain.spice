@@ -11,10 +11,10 @@ xpair d g s 0 sg13_lv_nmos w={width} l={length} ng={fingers} m=1
 isource s 0 1.1u
 
 * DIODE LOAD
-* Revision 2's M3 at half the tail current: without a cascode its VSG sets the pair's drain.
+* Revision 2's M3 at its 1.1 uA: without a cascode its VSG sets the pair's drain.
 vload_top vload 0 {vdd}
 xload x1 x1 vload vload sg13_lv_pmos w=15u l=20u ng=2 m=1
-iload x1 0 0.55u
+iload x1 0 1.1u
 
 .control
 set num_threads=1
