@@ -5,7 +5,8 @@ cusp_ota open-loop gain into the channel's output load
 * corner; the cascode clamp and the tail current depend on both.
 .include build/netlist/cusp_ref.spice
 vsupply vdd 0 {vdd}
-xref vdd 0 ibias vcasc cusp_ref
+vvcm vcm 0 dc 0.50
+xref vdd 0 ibias vcasc vtune vcm cusp_ref
 
 * OTA AND LOAD
 * The output sees Co, the ADC's sampling capacitor, and Cf in series with Cin and the

@@ -13,6 +13,9 @@ vsig_p psig body dc 0 sin(0 {5m*signal} 1k) ac 0.5
 vsig_n nsig body dc 0 sin(0 {-5m*signal} 1k) ac -0.5
 
 * REPLICAS
+* The replicas' wells follow the channel's vtune through a bench buffer, which keeps their
+* junctions off the tune generator's output.
+ereplica_tune replica_tune 0 xdut.vtune 0 1
 * Idle copies of the pseudo-resistor, off the channel, each with a held at xm's level and
 * b swinging as out does about centres a few millivolts apart. Their mean currents give
 * the centre at which the feedback pseudo-resistor passes the input current under signal.
@@ -20,31 +23,31 @@ vsig_n nsig body dc 0 sin(0 {-5m*signal} 1k) ac -0.5
 * slow to follow 1 kHz and a dc curve predicts the wrong centre.
 vreplica_a0 replica_a0 0 dc {xm_start}
 vreplica_b0 replica_b0 0 dc {out_start-0.07} sin({out_start-0.07} {swing} 1k)
-xreplica0 replica_a0 replica_b0 vdd vdd cusp_pseudo
+xreplica0 replica_a0 replica_b0 vdd vdd replica_tune cusp_pseudo
 vreplica_a1 replica_a1 0 dc {xm_start}
 vreplica_b1 replica_b1 0 dc {out_start-0.05} sin({out_start-0.05} {swing} 1k)
-xreplica1 replica_a1 replica_b1 vdd vdd cusp_pseudo
+xreplica1 replica_a1 replica_b1 vdd vdd replica_tune cusp_pseudo
 vreplica_a2 replica_a2 0 dc {xm_start}
 vreplica_b2 replica_b2 0 dc {out_start-0.035} sin({out_start-0.035} {swing} 1k)
-xreplica2 replica_a2 replica_b2 vdd vdd cusp_pseudo
+xreplica2 replica_a2 replica_b2 vdd vdd replica_tune cusp_pseudo
 vreplica_a3 replica_a3 0 dc {xm_start}
 vreplica_b3 replica_b3 0 dc {out_start-0.02} sin({out_start-0.02} {swing} 1k)
-xreplica3 replica_a3 replica_b3 vdd vdd cusp_pseudo
+xreplica3 replica_a3 replica_b3 vdd vdd replica_tune cusp_pseudo
 vreplica_a4 replica_a4 0 dc {xm_start}
 vreplica_b4 replica_b4 0 dc {out_start-0.01} sin({out_start-0.01} {swing} 1k)
-xreplica4 replica_a4 replica_b4 vdd vdd cusp_pseudo
+xreplica4 replica_a4 replica_b4 vdd vdd replica_tune cusp_pseudo
 vreplica_a5 replica_a5 0 dc {xm_start}
 vreplica_b5 replica_b5 0 dc {out_start} sin({out_start} {swing} 1k)
-xreplica5 replica_a5 replica_b5 vdd vdd cusp_pseudo
+xreplica5 replica_a5 replica_b5 vdd vdd replica_tune cusp_pseudo
 vreplica_a6 replica_a6 0 dc {xm_start}
 vreplica_b6 replica_b6 0 dc {out_start+0.01} sin({out_start+0.01} {swing} 1k)
-xreplica6 replica_a6 replica_b6 vdd vdd cusp_pseudo
+xreplica6 replica_a6 replica_b6 vdd vdd replica_tune cusp_pseudo
 vreplica_a7 replica_a7 0 dc {xm_start}
 vreplica_b7 replica_b7 0 dc {out_start+0.02} sin({out_start+0.02} {swing} 1k)
-xreplica7 replica_a7 replica_b7 vdd vdd cusp_pseudo
+xreplica7 replica_a7 replica_b7 vdd vdd replica_tune cusp_pseudo
 vreplica_a8 replica_a8 0 dc {xm_start}
 vreplica_b8 replica_b8 0 dc {out_start+0.04} sin({out_start+0.04} {swing} 1k)
-xreplica8 replica_a8 replica_b8 vdd vdd cusp_pseudo
+xreplica8 replica_a8 replica_b8 vdd vdd replica_tune cusp_pseudo
 
 * SETTLED START
 * The feedback pseudo-resistor rectifies the output swing, and the mean output then

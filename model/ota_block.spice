@@ -9,7 +9,8 @@
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-xref vdd 0 ibias vcasc cusp_ref
+vvcm vcm 0 dc {level}
+xref vdd 0 ibias vcasc vtune vcm cusp_ref
 xota vdd 0 plus minus out ibias vcasc cusp_ota
 
 * TERMINALS

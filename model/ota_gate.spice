@@ -2,7 +2,8 @@
 .param level=0.50
 
 vsupply vdd 0 {vdd}
-xref vdd 0 ibias vcasc cusp_ref
+vvcm vcm 0 dc {level}
+xref vdd 0 ibias vcasc vtune vcm cusp_ref
 xota vdd 0 plus minus out ibias vcasc cusp_ota
 vout out 0 dc {level}
 

@@ -7,7 +7,11 @@ vb b 0 {vcm}
 * The pair's gate draws igate out of a, as it does at xm and xp.
 igate a 0 dc {igate} ac 1
 ca a 0 10p
-xpseudo a b settle_n vdd cusp_pseudo
+* REFERENCE FOR THE TUNE
+* The channel's reference gives vtune, with vcm at b.
+xref vdd 0 ibias vcasc vtune b cusp_ref
+xbias_load ibias ibias 0 0 sg13_lv_nmos w=2u l=4u ng=2 m=1
+xpseudo a b settle_n vdd vtune cusp_pseudo
 .nodeset v(a)={vbias}
 
 .control

@@ -2,14 +2,21 @@ cusp_pseudo dc current-voltage curve around b = 0.50 V
 
 .include corner.spice
 .include "../../netlist/cusp_pseudo.spice"
+.include "../../netlist/cusp_ref.spice"
 .option gmin=1e-18
 .param vcm=0.50 cf=6.67p
 
 vdd vdd 0 {vdd}
+
+* TUNE
+* vtune from the channel's reference, with vcm at its nominal level.
+vvcm_ref vcm_ref 0 {vcm}
+xref vdd 0 ibias vcasc vtune vcm_ref cusp_ref
+xbias_load ibias ibias 0 0 sg13_lv_nmos w=2u l=4u ng=2 m=1
 vb b 0 {vcm}
 va ax 0 {vcm}
 vsig a ax dc 0 sin(0 0.12 1k)
-xdut a b vdd vdd cusp_pseudo
+xdut a b vdd vdd vtune cusp_pseudo
 btemp celsius 0 v=temper
 
 .control

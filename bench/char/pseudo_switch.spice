@@ -2,21 +2,28 @@ cusp_pseudo settle switch on-resistance, off leakage and capacitance on a
 
 .include corner.spice
 .include "../../netlist/cusp_pseudo.spice"
+.include "../../netlist/cusp_ref.spice"
 .option gmin=1e-18
 .param vcm=0.50
 
 vdd vdd 0 {vdd}
 
+* TUNE
+* vtune from the channel's reference, with vcm at its nominal level.
+vvcm_ref vcm_ref 0 {vcm}
+xref vdd 0 ibias vcasc vtune vcm_ref cusp_ref
+xbias_load ibias ibias 0 0 sg13_lv_nmos w=2u l=4u ng=2 m=1
+
 * SWITCH ON
 vbon bon 0 {vcm}
 vaon aon 0 {vcm}
-xon aon bon 0 vdd cusp_pseudo
+xon aon bon 0 vdd vtune cusp_pseudo
 
 * SWITCH OFF
 vboff boff 0 {vcm}
 vaoff aoff 0 {vcm} ac 1
 vsettle settle_n 0 {vdd}
-xoff aoff boff settle_n vdd cusp_pseudo
+xoff aoff boff settle_n vdd vtune cusp_pseudo
 
 .control
 set num_threads=1

@@ -7,7 +7,8 @@ Vramp supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 1
 
 * REFERENCE INTO THE OTA BIAS DIODE
-Xref vdd 0 ibias vcasc cusp_ref
+Xref vdd 0 ibias vcasc vtune vcm cusp_ref
+Vvcm vcm 0 0.50
 Xwire ibias 0 cparasitic c=10f
 Vsense ibias diode 0
 Xdiode diode diode 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
