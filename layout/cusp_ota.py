@@ -8,23 +8,37 @@ import pya
 # Schematic values (total width and length in um, fingers). Each device is drawn as two
 # equal units, so every finger count must be even.
 SIZES = {
-    "M1": (300.0, 1.5, 12),  # input pair
-    "M2": (300.0, 1.5, 12),
+    "M1": (300.0, 1.5, 60),  # input pair
+    "M2": (300.0, 1.5, 60),
+    "M1C": (24.0, 1.0, 4),   # pair cascodes
+    "M2C": (24.0, 1.0, 4),
     "M3": (15.0, 20.0, 2),   # PMOS diode loads
     "M4": (15.0, 20.0, 2),
     "M5": (30.0, 20.0, 4),   # PMOS mirror outputs
     "M6": (30.0, 20.0, 4),
     "MB": (2.0, 4.0, 2),     # bias diode
     "M0": (8.0, 4.0, 8),     # tail
-    "M7": (10.4, 40.0, 4),   # output mirror
-    "M8": (10.4, 40.0, 4),
+    "M7": (10.4, 40.0, 2),   # output mirror
+    "M8": (10.4, 40.0, 2),
+}
+
+# DUMMIES
+# One finger each, width and length in um. The length of each row's end dummy pads the
+# row to the width of the others; the right-hand twin of each is the one in brackets.
+DUMMIES = {
+    "MD1": (5.0, 1.5),    # (MD2) beside the input pair
+    "MD3": (1.0, 20.62),  # (MD4) mirror row ends
+    "MD5": (7.5, 1.0),    # (MD6) load row ends
+    "MD7": (6.0, 2.18),   # (MD8) pair row ends
 }
 
 # NETS
 # Drain, gate and source of each device, as in the schematic.
 NETS = {
-    "M1": ("x1", "minus", "tail"),
-    "M2": ("x2", "plus", "tail"),
+    "M1": ("d1", "minus", "tail"),
+    "M2": ("d2", "plus", "tail"),
+    "M1C": ("x1", "vcasc", "d1"),
+    "M2C": ("x2", "vcasc", "d2"),
     "M3": ("x1", "x1", "vdd"),
     "M4": ("x2", "x2", "vdd"),
     "M5": ("y", "x1", "vdd"),
@@ -37,11 +51,11 @@ NETS = {
 
 # ROWS
 # Left half of each row from its end to the axis; the right half is its mirror image.
-# "D Mx" is a dummy with the finger of Mx, tied to the row's rail.
+# The cascodes sit at the ends of the pair row, outside the pair's own dummies.
 ROWS = {
-    "mirrors": ["D MB", "MB", "M0", "D M7", "M7", "M8"],
-    "pair": ["D M1", "M1", "M2"],
-    "loads": ["D M5", "M5", "M3", "M4", "M6"],
+    "mirrors": ["MD3", "MB", "M0", "M7", "M8"],
+    "pair": ["MD7", "M1C", "M2C", "MD1", "M1", "M2"],
+    "loads": ["MD5", "M5", "M3", "M4", "M6"],
 }
 KIND = {"mirrors": "nmos", "pair": "nmos", "loads": "pmos"}
 RAIL = {"mirrors": "vss", "pair": "vss", "loads": "vdd"}
@@ -52,18 +66,24 @@ SIDES = {
     "pair": {"drain": 1, "gate": -1, "source": -1, "rail": -1},
     "loads": {"drain": 1, "gate": 1, "source": 1, "rail": 1},
 }
+DEVICE_SIDES = {
+    "M1C": {"drain": 1, "gate": -1, "source": 1, "rail": -1},
+    "M2C": {"drain": 1, "gate": -1, "source": 1, "rail": -1},
+}
 
 # CHANNELS
 # Tracks bottom to top. Stubs of the row below must end at or below those of the row
 # above, or two stubs at one x would overlap, so a net reached from both rows sits
 # between the two groups.
 CHANNELS = {
-    "lower": ["ibias", "y", "out", "tail", "minus", "plus"],
-    "middle": ["x1", "x2"],
+    "lower": ["ibias", "y", "out", "tail", "minus", "plus", "vcasc"],
+    "middle": ["d1", "d2", "x1", "x2"],
     "upper": ["x1", "x2", "y", "out"],
 }
 TRUNKS = {"x1": -1, "y": -2, "x2": 1, "out": 2}  # side-channel column, outwards, left negative
-PORTS = {"minus": -1, "ibias": -1, "plus": 1, "out": 1}  # label at the track's left or right end
+PORTS = {"minus": -1, "ibias": -1, "plus": 1, "out": 1, "vcasc": 1}  # label at the track's left or right end
+INNER = {"tail": 0, "y": 0, "d1": -1, "x1": -1, "d2": 1, "x2": 1}  # net label at the middle or an end
+MATCHED = [("minus", "plus"), ("x1", "x2"), ("d1", "d2")]
 
 # RULES AND PITCHES (um)
 GAP = 0.6      # Activ to Activ of neighbouring units
@@ -153,16 +173,10 @@ def unit(name):
     return width / 2, length, fingers // 2
 
 
-def finger(name):
-    width, length, fingers = SIZES[name]
-    return width / fingers, length
-
-
 # ROW PLACEMENT
-def slot_cell(row, slot, fingers=1):
-    if slot.startswith("D "):
-        width, length = finger(slot[2:])
-        return device(KIND[row], width * fingers, length, fingers)
+def slot_cell(row, slot):
+    if slot in DUMMIES:
+        return device(KIND[row], *DUMMIES[slot], 1)
     return device(KIND[row], *unit(slot))
 
 
@@ -171,18 +185,9 @@ def natural_half(row):
 
 
 half = max(natural_half(row) for row in ROWS)
-
-
-# Narrower rows get a second dummy at each end, out to the widest row's edge. The slack
-# is left between the two dummies, so every unit keeps the same neighbours.
-def padding_cell(row):
-    width, length = finger(ROWS[row][0][2:])
-    fingers = int((half - natural_half(row) - GAP - 0.3) / (length + 0.38) + 1e-9)
-    for count in range(fingers, 0, -1):
-        data = slot_cell(row, ROWS[row][0], count)
-        if natural_half(row) + GAP + data[3].width() <= half + 1e-6:
-            return data
-    return None
+if half - min(natural_half(row) for row in ROWS) > 0.05:
+    fail("rows of half widths %s: set the end dummies' lengths to even them out"
+         % ", ".join("%.2f" % natural_half(row) for row in ROWS))
 
 
 def placements(row):
@@ -194,10 +199,6 @@ def placements(row):
         yield slot, data, pya.DTrans(snap(x), 0)
         yield slot, data, pya.DTrans(pya.DTrans.M90, snap(-x), 0)
         x -= GAP
-    padding = padding_cell(row)
-    if padding:
-        yield ROWS[row][0], padding, pya.DTrans(snap(-half), 0)
-        yield ROWS[row][0], padding, pya.DTrans(pya.DTrans.M90, snap(half), 0)
 
 
 def row_height(row):
@@ -271,8 +272,8 @@ def strip_pad(x, edge, side):
 
 for row in ROWS:
     y = snap(row_y[row])
-    sides = SIDES[row]
     for slot, (cell, strips, gates, active), trans in placements(row):
+        sides = DEVICE_SIDES.get(slot, SIDES[row])
         place = pya.DTrans(0, y) * trans
         top.insert(pya.DCellInstArray(cell.cell_index(), place))
         strips = [strip.transformed(place) for strip in strips]
@@ -280,7 +281,7 @@ for row in ROWS:
         active = active.transformed(place)
         edges = {1: active.top, -1: active.bottom}
 
-        if slot.startswith("D "):
+        if slot in DUMMIES:
             side = sides["rail"]
             left, right = min(s.left for s in strips), max(s.right for s in strips)
             box("metal1", left, edges[side], right, RAIL_EDGE[row])
@@ -328,6 +329,14 @@ for channel, net, x, start, y, side in stubs:
     box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     reach[(channel, net)] = max(reach.get((channel, net), 0.0), abs(x))
 
+# A net reached from both rows can get two stubs that end side by side on its track, a
+# notch narrower than M2.b. A bar across the track fills it.
+for channel, net, x, _, y, side in stubs:
+    for other_channel, other_net, other_x, _, _, other_side in stubs:
+        facing = (other_channel, other_net) == (channel, net) and side > 0 > other_side
+        if facing and 0 < abs(x - other_x) < STUB + 0.21:
+            box("metal2", min(x, other_x) - STUB / 2, y - 0.145, max(x, other_x) + STUB / 2, y + 0.145)
+
 for net, x in column.items():
     ys = [track_y[channel][net] for channel in CHANNELS if net in CHANNELS[channel]]
     box("metal2", x - STUB / 2, min(ys) - 0.145, x + STUB / 2, max(ys) + 0.145)
@@ -339,7 +348,7 @@ for net, x in column.items():
 
 # Matched nets get tracks of equal length.
 for channel, tracks in CHANNELS.items():
-    for pair in (("minus", "plus"), ("x1", "x2")):
+    for pair in MATCHED:
         if all((channel, net) in reach for net in pair):
             longest = max(reach[(channel, net)] for net in pair)
             for net in pair:
@@ -357,6 +366,13 @@ for net, side in PORTS.items():
     label("metal3", net, x - side * 0.6, y - TRACK / 2, x, y + TRACK / 2)
 label("metal1", "vss", -ring_side - TIE, bottom_ring, -ring_side, bottom_ring + TIE)
 label("metal1", "vdd", -well_side - TIE, well_top_bar, -well_side, well_top_bar + TIE)
+
+# Inner nets are named for the probes of the extracted netlist. Text on the drawing
+# layer names a net without making it a port.
+for net, side in INNER.items():
+    channel = next(name for name, tracks in CHANNELS.items() if net in tracks)
+    x = side * reach[(channel, net)]
+    top.shapes(layer["metal3"]).insert(pya.DText(net, pya.DTrans(x, track_y[channel][net])))
 
 # LATCH-UP
 # The kit's LU.b passes an N+ area once any part of it is near a tie, so every part of

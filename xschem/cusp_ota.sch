@@ -38,42 +38,42 @@ C {lab_pin.sym} 1080 -400 0 0 {name=l14 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1120 -370 0 0 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1120 -400 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {2 units of M4: 1:2} 1060 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MD5 l=20u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MD5 l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 -400 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -370 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -400 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MD6 l=20u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MD6 l=1u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 -400 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -400 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {dummies, off: row ends} 1260 -340 0 0 0.2 0.2 {}
+T {dummies, off: load row ends} 1260 -340 0 0 0.2 0.2 {}
 T {INPUT PAIR} 460 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M1 l=1.5u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M1 l=1.5u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=minus}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {450 um2: pair flicker against gate shot noise
 L 1.5u: low VGS keeps the channel tunnelling down} 440 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M2 l=1.5u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M2 l=1.5u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 0 {name=l29 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 880 -100 0 0 {name=l30 sig_type=std_logic lab=plus}
 C {lab_pin.sym} 920 -70 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {as M1; plus drives the side that M6 mirrors} 860 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MD1 l=1.5u w=25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MD1 l=1.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 -100 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -70 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -100 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=MD2 l=1.5u w=25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=MD2 l=1.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -100 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -70 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -100 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {dummies, off: one finger at each row end} 1260 -40 0 0 0.2 0.2 {}
+T {dummies, off: one finger beside the pair} 1260 -40 0 0 0.2 0.2 {}
 T {PAIR CASCODES} 1700 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M1C l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 0 {name=l65 sig_type=std_logic lab=x1}
@@ -89,6 +89,17 @@ C {lab_pin.sym} 2080 -100 0 0 {name=l70 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 2120 -70 0 0 {name=l71 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2120 -100 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {as M1C} 2060 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=MD7 l=2.18u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -130 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 -100 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -70 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -100 0 0 {name=MD8 l=2.18u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -130 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2480 -100 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 -70 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 -100 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {dummies, off: pair row ends} 2260 -40 0 0 0.2 0.2 {}
 T {TAIL AND OUTPUT MIRRORS} 60 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MB l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l41 sig_type=std_logic lab=ibias}
@@ -103,27 +114,27 @@ C {lab_pin.sym} 280 200 0 0 {name=l46 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 230 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {4 units of MB: 2.2 uA} 260 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M7 l=40u w=10.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M7 l=40u w=10.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l49 sig_type=std_logic lab=y}
 C {lab_pin.sym} 680 200 0 0 {name=l50 sig_type=std_logic lab=y}
 C {lab_pin.sym} 720 230 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 200 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {L 40u: NMOS early voltage sets A0
 W/L 0.26: M8 clear of triode at the -0.12 V peak at ff_hot} 640 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M8 l=40u w=10.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M8 l=40u w=10.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 0 {name=l53 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1080 200 0 0 {name=l54 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1120 230 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 200 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {as M7} 1060 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MD3 l=40u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MD3 l=20.62u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 200 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 230 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 200 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MD4 l=40u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MD4 l=20.62u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 230 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {dummies, off: beside the ABBA group} 1260 260 0 0 0.2 0.2 {}
+T {dummies, off: mirror row ends} 1260 260 0 0 0.2 0.2 {}
