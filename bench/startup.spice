@@ -29,7 +29,7 @@ set num_threads=1
 * A transient operating point need not be a DC solution here, so it is switched off.
 optran 1 1 1 0 0 0
 option method=gear
-save v(xdut.xref.nres) v(out) v(vcm)
+save v(xdut.xref.nres) v(out) v(vcm) v(xdut.vtune) i(v.xdut.vmeter_p)
 set wr_singlescale
 set wr_vecnames
 
@@ -37,6 +37,29 @@ set wr_vecnames
 * The operating point at t = 0 is the unpowered channel with the electrodes on.
 tran 0.1u 2.5m 0 1u
 let ref_v = v(xdut.xref.nres)
+
+* TUNE AT RELEASE
+* vtune just before settle_n rises, against its value 2 ms later. The current into xp is
+* read 100 us after the release, once the settle switch's gate no longer draws on xp.
+let vtune_release = -1
+let vtune_end = -1
+let node_after = -1
+let node_end = -1
+meas tran vtune_release find v(xdut.vtune) at=499u
+meas tran vtune_end find v(xdut.vtune) at=2.5m
+meas tran node_after find i(v.xdut.vmeter_p) at=600u
+meas tran node_end find i(v.xdut.vmeter_p) at=2.5m
+if (vtune_release > 0) & (vtune_end > 0)
+  let vtune_error_mv = 1e3 * abs(vtune_release - vtune_end)
+  let node_after_pa = 1e12 * node_after
+  let node_end_pa = 1e12 * node_end
+  echo "vtune_error_mv = $&vtune_error_mv"
+  echo "node_after_pa = $&node_after_pa"
+  echo "node_end_pa = $&node_end_pa"
+else
+  echo "vtune at release: measure failed"
+end
+
 linearize
 wrdata startup.txt ref_v v(out) v(vcm)
 

@@ -8,8 +8,8 @@ import pya
 # Schematic values (total width and length in um, fingers). Each device is drawn as two
 # equal units, so every finger count must be even.
 SIZES = {
-    "M1": (300.0, 1.5, 60),  # input pair
-    "M2": (300.0, 1.5, 60),
+    "M1": (300.0, 1.5, 30),  # input pair
+    "M2": (300.0, 1.5, 30),
     "M1C": (24.0, 1.0, 4),   # pair cascodes
     "M2C": (24.0, 1.0, 4),
     "M3": (15.0, 20.0, 2),   # PMOS diode loads
@@ -26,10 +26,10 @@ SIZES = {
 # One finger each, width and length in um. The length of each row's end dummy pads the
 # row to the width of the others; the right-hand twin of each is the one in brackets.
 DUMMIES = {
-    "MD1": (5.0, 1.5),    # (MD2) beside the input pair
+    "MD1": (10.0, 1.5),    # (MD2) beside the input pair
     "MD3": (1.0, 20.62),  # (MD4) mirror row ends
     "MD5": (7.5, 1.0),    # (MD6) load row ends
-    "MD7": (6.0, 2.18),   # (MD8) pair row ends
+    "MD7": (6.0, 58.58),   # (MD8) pair row ends
 }
 
 # NETS

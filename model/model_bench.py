@@ -277,7 +277,7 @@ def block_parameters(folder, vdd):
 
     run_deck(folder, "pseudo", "model/pseudo_block.spice", {"vcm": VCM, "vbias": VCM, "span": 0.35})
     law_data = read_columns(os.path.join(folder, "pseudo_law.txt"), 2)
-    law = fit_law(law_data[:, 0] - VCM, law_data[:, 1])
+    law = fit_law(VCM - law_data[:, 0], law_data[:, 1])
 
     # The pair's common mode is vcm less the pseudo-resistor's drop under the gate current,
     # which itself follows the common mode.

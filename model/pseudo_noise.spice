@@ -8,8 +8,9 @@ vb b 0 {vcm}
 igate a 0 dc {igate} ac 1
 ca a 0 10p
 * REFERENCE FOR THE TUNE
-* The channel's reference gives vtune, with vcm at b.
-xref vdd 0 ibias vcasc vtune b cusp_ref
+* The channel's reference gives vtune from vcm.
+vvcm_ref vcm_ref 0 {vcm}
+xref vdd 0 ibias vcasc vtune vcm_ref cusp_ref
 xbias_load ibias ibias 0 0 sg13_lv_nmos w=2u l=4u ng=2 m=1
 xpseudo a b settle_n vdd vtune cusp_pseudo
 .nodeset v(a)={vbias}

@@ -50,25 +50,26 @@ C {lab_pin.sym} 1520 -370 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -400 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {dummies, off: load row ends} 1260 -340 0 0 0.2 0.2 {}
 T {INPUT PAIR} 460 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M1 l=1.5u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M1 l=1.5u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=minus}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {450 um2: pair flicker against gate shot noise
-L 1.5u: low VGS keeps the channel tunnelling down} 440 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M2 l=1.5u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+L 1.5u: low VGS keeps the channel tunnelling down
+ng 30: the extracted core's operating point fails at ss_cold with 5u fingers} 440 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M2 l=1.5u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 0 {name=l29 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 880 -100 0 0 {name=l30 sig_type=std_logic lab=plus}
 C {lab_pin.sym} 920 -70 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {as M1; plus drives the side that M6 mirrors} 860 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MD1 l=1.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MD1 l=1.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 -100 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -70 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -100 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=MD2 l=1.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=MD2 l=1.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -100 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -70 0 0 {name=l39 sig_type=std_logic lab=vss}
@@ -89,17 +90,17 @@ C {lab_pin.sym} 2080 -100 0 0 {name=l70 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 2120 -70 0 0 {name=l71 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2120 -100 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {as M1C} 2060 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=MD7 l=2.18u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=MD7 l=58.58u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -130 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 -100 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 -70 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -100 0 0 {name=MD8 l=2.18u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -100 0 0 {name=MD8 l=58.58u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -130 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 -100 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 -70 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 -100 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {dummies, off: pair row ends} 2260 -40 0 0 0.2 0.2 {}
+T {dummies, off: pair row ends, long enough to pad the row} 2260 -40 0 0 0.2 0.2 {}
 T {TAIL AND OUTPUT MIRRORS} 60 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MB l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l41 sig_type=std_logic lab=ibias}
