@@ -39,6 +39,10 @@ if guard
   echo "drop_xm_mv = $&drop_xm_mv"
   echo "tail_vds_mv = $&tail_vds_mv"
   echo "pair_vds_mv = $&pair_vds_mv"
+  let vtune_v = v(xdut.vtune)
+  let vcasc_v = v(xdut.vcasc)
+  echo "vtune_v = $&vtune_v"
+  echo "vcasc_v = $&vcasc_v"
   * the larger displacement of the two inputs from the ends of their pseudo-resistors
   let shift_p = abs(drop_xp_mv)
   let shift_m = abs(drop_xm_mv)

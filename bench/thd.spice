@@ -1,7 +1,7 @@
 * cusp-exg thd: 20 mVpp at 1 kHz, distortion and output range at the settled mean
 .include bench/fixture.spice
 .param electrode_noise=1 adc_r=1k body_ac=0 probe_v=0
-.param signal=0 out_start=0.5 xm_start=0.5 swing=0
+.param signal=0 out_start=0.5 xm_start=0.5 swing=0 inner1_start=0.5 inner2_start=0.5
 
 * SUPPLIES AND FEEDS
 vsupply vdd_src 0 dc {vdd}
@@ -52,8 +52,10 @@ xreplica8 replica_a8 replica_b8 vdd vdd replica_tune cusp_pseudo
 * SETTLED START
 * The feedback pseudo-resistor rectifies the output swing, and the mean output then
 * moves with a time constant of seconds at ss_cold. The measured transient starts with
-* out at the predicted centre, and its drift shows how well that settled.
-.ic v(out)={out_start} v(xdut.xm)={xm_start}
+* out at the predicted centre and the feedback chain's inner nodes at the replicas' mean
+* levels, and its drift shows how well that settled. With the wells on vtune the inner
+* nodes rectify too and settle over seconds, so they are started at the replicas' means.
+.ic v(out)={out_start} v(xdut.xm)={xm_start} v(xdut.xpseudo_m.n1)={inner1_start} v(xdut.xpseudo_m.n2)={inner2_start}
 
 .nodeset v(xdut.xp)=0.48 v(xdut.xm)=0.48 v(out)=0.50 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
@@ -84,7 +86,17 @@ if guard
   alterparam xm_start = $xm_text
   alterparam swing = $swing_text
   reset
-  save i(vreplica_a0) i(vreplica_a1) i(vreplica_a2) i(vreplica_a3) i(vreplica_a4) i(vreplica_a5) i(vreplica_a6) i(vreplica_a7) i(vreplica_a8)
+  save i(vreplica_a0) i(vreplica_a1) i(vreplica_a2) i(vreplica_a3) i(vreplica_a4) i(vreplica_a5) i(vreplica_a6) i(vreplica_a7) i(vreplica_a8) v(xreplica0.n1) v(xreplica0.n2) v(xreplica1.n1) v(xreplica1.n2) v(xreplica2.n1) v(xreplica2.n2) v(xreplica3.n1) v(xreplica3.n2) v(xreplica4.n1) v(xreplica4.n2) v(xreplica5.n1) v(xreplica5.n2) v(xreplica6.n1) v(xreplica6.n2) v(xreplica7.n1) v(xreplica7.n2) v(xreplica8.n1) v(xreplica8.n2)
+  * A failed measure keeps its old value, so each starts at 1 A, which no replica carries.
+  let replica_mean0 = 1
+  let replica_mean1 = 1
+  let replica_mean2 = 1
+  let replica_mean3 = 1
+  let replica_mean4 = 1
+  let replica_mean5 = 1
+  let replica_mean6 = 1
+  let replica_mean7 = 1
+  let replica_mean8 = 1
   tran 20u 100m 0 20u
   meas tran replica_mean0 avg i(vreplica_a0) from=80m to=100m
   meas tran replica_mean1 avg i(vreplica_a1) from=80m to=100m
@@ -95,6 +107,24 @@ if guard
   meas tran replica_mean6 avg i(vreplica_a6) from=80m to=100m
   meas tran replica_mean7 avg i(vreplica_a7) from=80m to=100m
   meas tran replica_mean8 avg i(vreplica_a8) from=80m to=100m
+  meas tran inner1_mean0 avg v(xreplica0.n1) from=80m to=100m
+  meas tran inner2_mean0 avg v(xreplica0.n2) from=80m to=100m
+  meas tran inner1_mean1 avg v(xreplica1.n1) from=80m to=100m
+  meas tran inner2_mean1 avg v(xreplica1.n2) from=80m to=100m
+  meas tran inner1_mean2 avg v(xreplica2.n1) from=80m to=100m
+  meas tran inner2_mean2 avg v(xreplica2.n2) from=80m to=100m
+  meas tran inner1_mean3 avg v(xreplica3.n1) from=80m to=100m
+  meas tran inner2_mean3 avg v(xreplica3.n2) from=80m to=100m
+  meas tran inner1_mean4 avg v(xreplica4.n1) from=80m to=100m
+  meas tran inner2_mean4 avg v(xreplica4.n2) from=80m to=100m
+  meas tran inner1_mean5 avg v(xreplica5.n1) from=80m to=100m
+  meas tran inner2_mean5 avg v(xreplica5.n2) from=80m to=100m
+  meas tran inner1_mean6 avg v(xreplica6.n1) from=80m to=100m
+  meas tran inner2_mean6 avg v(xreplica6.n2) from=80m to=100m
+  meas tran inner1_mean7 avg v(xreplica7.n1) from=80m to=100m
+  meas tran inner2_mean7 avg v(xreplica7.n2) from=80m to=100m
+  meas tran inner1_mean8 avg v(xreplica8.n1) from=80m to=100m
+  meas tran inner2_mean8 avg v(xreplica8.n2) from=80m to=100m
   let offsets = vector(9)
   let offsets[0] = -0.07
   let offsets[1] = -0.05
@@ -115,6 +145,35 @@ if guard
   let means[6] = replica_mean6
   let means[7] = replica_mean7
   let means[8] = replica_mean8
+  let inner1 = vector(9)
+  let inner2 = vector(9)
+  let inner1[0] = inner1_mean0
+  let inner2[0] = inner2_mean0
+  let inner1[1] = inner1_mean1
+  let inner2[1] = inner2_mean1
+  let inner1[2] = inner1_mean2
+  let inner2[2] = inner2_mean2
+  let inner1[3] = inner1_mean3
+  let inner2[3] = inner2_mean3
+  let inner1[4] = inner1_mean4
+  let inner2[4] = inner2_mean4
+  let inner1[5] = inner1_mean5
+  let inner2[5] = inner2_mean5
+  let inner1[6] = inner1_mean6
+  let inner2[6] = inner2_mean6
+  let inner1[7] = inner1_mean7
+  let inner2[7] = inner2_mean7
+  let inner1[8] = inner1_mean8
+  let inner2[8] = inner2_mean8
+
+  let measured = 1
+  let index = 0
+  while index < 9
+    if abs(means[index]) ge 0.5
+      let measured = 0
+    end
+    let index = index + 1
+  end
 
   * SETTLED CENTRE
   * The mean current rises with the centre; the input current is bracketed and the
@@ -124,10 +183,12 @@ if guard
   let index = 0
   while index < 8
     let next = index + 1
-    if (found eq 0) & (means[index] le input_current) & (means[next] gt input_current)
+    if (measured eq 1) & (found eq 0) & (means[index] le input_current) & (means[next] gt input_current)
       let share = (input_current - means[index]) / (means[next] - means[index])
       let shift = offsets[index] + share * (offsets[next] - offsets[index])
       let conductance = (means[next] - means[index]) / (offsets[next] - offsets[index])
+      let inner1_centre = inner1[index] + share * (inner1[next] - inner1[index])
+      let inner2_centre = inner2[index] + share * (inner2[next] - inner2[index])
       let found = 1
     end
     let index = index + 1
@@ -139,6 +200,8 @@ if guard
     set conductance_text = "$&conductance"
     echo "out_predicted_shift_mv = $&out_predicted_shift_mv"
     alterparam out_start = $centre_text
+    alterparam inner1_start = $&inner1_centre
+    alterparam inner2_start = $&inner2_centre
     alterparam signal = 1
     alterparam swing = 0
     reset
@@ -172,7 +235,7 @@ if guard
     set wr_vecnames
     wrdata distortion.txt v(out) v(vcm)
   else
-    echo "the replicas do not bracket the input current: no figure"
+    echo "a replica failed, or the replicas do not bracket the input current: no figure"
   end
 else
   echo "operating point out of place: no figure"

@@ -207,6 +207,14 @@ C {lab_pin.sym} 3920 330 0 0 {name=l151 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 3920 300 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {Lower clamp: holds vtune within about 0.2 V below vcm when the
 servo rails low at ss_cold, and lifts it during the supply ramp.} 3940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 300 0 0 {name=MK1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4320 270 0 0 {name=l160 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 4280 300 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4320 330 0 0 {name=l162 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 4320 300 0 0 {name=l163 sig_type=std_logic lab=vtune}
+T {Power-off keeper: on while vdd is below vcm, so vtune sits at vcm
+and no p+ on vcm, xp or xm forward-biases the unpowered wells. With
+vdd up its VSG is below -0.5 V and it leaks femtoamperes.} 4340 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3900 550 0 0 {name=CT1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 520 0 0 {name=l153 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 3900 580 0 0 {name=l154 sig_type=std_logic lab=vcm}
