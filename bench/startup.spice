@@ -34,8 +34,10 @@ set wr_singlescale
 set wr_vecnames
 
 * RAMP
-* The operating point at t = 0 is the unpowered channel with the electrodes on.
-tran 0.1u 2.5m 0 1u
+* Every node starts at 0 V, the channel unpowered and discharged, and the electrodes, vcm and
+* the body drive come on at t = 0. An operating point of the unpowered channel with vcm
+* already up fails to converge at ss_cold on the extracted core.
+tran 0.1u 2.5m 0 1u uic
 let ref_v = v(xdut.xref.nres)
 
 * TUNE AT RELEASE
@@ -68,7 +70,7 @@ wrdata startup.txt ref_v v(out) v(vcm)
 * own time points, because the start takes about 1 us and the ramp's 0.1 us grid is too coarse.
 alter @vhold[dc] = 1
 alter @vhold[pwl] = [ 0 1 10u 1 10.1u 0 ]
-tran 0.1u 2.5m 0 1u
+tran 0.1u 2.5m 0 1u uic
 let ref_v = v(xdut.xref.nres)
 wrdata startup_zero.txt ref_v
 .endc
