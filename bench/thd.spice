@@ -1,7 +1,7 @@
 * cusp-exg thd: 20 mVpp at 1 kHz, distortion and output range at the settled mean
 .include bench/fixture.spice
 .param electrode_noise=1 adc_r=1k body_ac=0 probe_v=0
-.param signal=0 out_start=0.5 xm_start=0.5 swing=0 inner1_start=0.5 inner2_start=0.5
+.param signal=0 out_start=0.5 xm_start=0.5 swing=0 inner1_start=0.5 inner2_start=0.5 well_start=0.5
 
 * SUPPLIES AND FEEDS
 vsupply vdd_src 0 dc {vdd}
@@ -53,9 +53,10 @@ xreplica8 replica_a8 replica_b8 vdd vdd replica_tune cusp_pseudo
 * The feedback pseudo-resistor rectifies the output swing, and the mean output then
 * moves with a time constant of seconds at ss_cold. The measured transient starts with
 * out at the predicted centre and the feedback chain's inner nodes at the replicas' mean
-* levels, and its drift shows how well that settled. With the wells on vtune the inner
-* nodes rectify too and settle over seconds, so they are started at the replicas' means.
-.ic v(out)={out_start} v(xdut.xm)={xm_start} v(xdut.xpseudo_m.n1)={inner1_start} v(xdut.xpseudo_m.n2)={inner2_start}
+* levels, and its drift shows how well that settled. The inner nodes rectify too and
+* settle over seconds, and the well behind its 2 pF over tens of milliseconds at
+* ss_cold, so all three are started at the replicas' means.
+.ic v(out)={out_start} v(xdut.xm)={xm_start} v(xdut.xpseudo_m.n1)={inner1_start} v(xdut.xpseudo_m.n2)={inner2_start} v(xdut.xpseudo_m.well)={well_start}
 
 .nodeset v(xdut.xp)=0.48 v(xdut.xm)=0.48 v(out)=0.50 v(xdut.xref.nbias)=0.2 v(xdut.xref.pbias)={vdd-0.4}
 
@@ -75,6 +76,12 @@ if guard
   set xm_text = "$&xm_dc"
   set out_text = "$&out_dc"
   set input_text = "$&input_current"
+  let inner1_dc = v(xdut.xpseudo_m.n1)
+  let inner2_dc = v(xdut.xpseudo_m.n2)
+  let well_dc = v(xdut.xpseudo_m.well)
+  set inner1_text = "$&inner1_dc"
+  set inner2_text = "$&inner2_dc"
+  set well_text = "$&well_dc"
 
   * SWING ACROSS THE FEEDBACK PSEUDO-RESISTOR
   ac lin 1 1k 1k
@@ -85,8 +92,11 @@ if guard
   alterparam out_start = $out_text
   alterparam xm_start = $xm_text
   alterparam swing = $swing_text
+  alterparam inner1_start = $inner1_text
+  alterparam inner2_start = $inner2_text
+  alterparam well_start = $well_text
   reset
-  save i(vreplica_a0) i(vreplica_a1) i(vreplica_a2) i(vreplica_a3) i(vreplica_a4) i(vreplica_a5) i(vreplica_a6) i(vreplica_a7) i(vreplica_a8) v(xreplica0.n1) v(xreplica0.n2) v(xreplica1.n1) v(xreplica1.n2) v(xreplica2.n1) v(xreplica2.n2) v(xreplica3.n1) v(xreplica3.n2) v(xreplica4.n1) v(xreplica4.n2) v(xreplica5.n1) v(xreplica5.n2) v(xreplica6.n1) v(xreplica6.n2) v(xreplica7.n1) v(xreplica7.n2) v(xreplica8.n1) v(xreplica8.n2)
+  save i(vreplica_a0) i(vreplica_a1) i(vreplica_a2) i(vreplica_a3) i(vreplica_a4) i(vreplica_a5) i(vreplica_a6) i(vreplica_a7) i(vreplica_a8) v(xreplica0.n1) v(xreplica0.n2) v(xreplica1.n1) v(xreplica1.n2) v(xreplica2.n1) v(xreplica2.n2) v(xreplica3.n1) v(xreplica3.n2) v(xreplica4.n1) v(xreplica4.n2) v(xreplica5.n1) v(xreplica5.n2) v(xreplica6.n1) v(xreplica6.n2) v(xreplica7.n1) v(xreplica7.n2) v(xreplica8.n1) v(xreplica8.n2) v(xreplica0.well) v(xreplica1.well) v(xreplica2.well) v(xreplica3.well) v(xreplica4.well) v(xreplica5.well) v(xreplica6.well) v(xreplica7.well) v(xreplica8.well)
   * A failed measure keeps its old value, so each starts at 1 A, which no replica carries.
   let replica_mean0 = 1
   let replica_mean1 = 1
@@ -125,6 +135,15 @@ if guard
   meas tran inner2_mean7 avg v(xreplica7.n2) from=80m to=100m
   meas tran inner1_mean8 avg v(xreplica8.n1) from=80m to=100m
   meas tran inner2_mean8 avg v(xreplica8.n2) from=80m to=100m
+  meas tran well_mean0 avg v(xreplica0.well) from=80m to=100m
+  meas tran well_mean1 avg v(xreplica1.well) from=80m to=100m
+  meas tran well_mean2 avg v(xreplica2.well) from=80m to=100m
+  meas tran well_mean3 avg v(xreplica3.well) from=80m to=100m
+  meas tran well_mean4 avg v(xreplica4.well) from=80m to=100m
+  meas tran well_mean5 avg v(xreplica5.well) from=80m to=100m
+  meas tran well_mean6 avg v(xreplica6.well) from=80m to=100m
+  meas tran well_mean7 avg v(xreplica7.well) from=80m to=100m
+  meas tran well_mean8 avg v(xreplica8.well) from=80m to=100m
   let offsets = vector(9)
   let offsets[0] = -0.07
   let offsets[1] = -0.05
@@ -165,6 +184,16 @@ if guard
   let inner2[7] = inner2_mean7
   let inner1[8] = inner1_mean8
   let inner2[8] = inner2_mean8
+  let wells = vector(9)
+  let wells[0] = well_mean0
+  let wells[1] = well_mean1
+  let wells[2] = well_mean2
+  let wells[3] = well_mean3
+  let wells[4] = well_mean4
+  let wells[5] = well_mean5
+  let wells[6] = well_mean6
+  let wells[7] = well_mean7
+  let wells[8] = well_mean8
 
   let measured = 1
   let index = 0
@@ -189,6 +218,7 @@ if guard
       let conductance = (means[next] - means[index]) / (offsets[next] - offsets[index])
       let inner1_centre = inner1[index] + share * (inner1[next] - inner1[index])
       let inner2_centre = inner2[index] + share * (inner2[next] - inner2[index])
+      let well_centre = wells[index] + share * (wells[next] - wells[index])
       let found = 1
     end
     let index = index + 1
@@ -202,6 +232,7 @@ if guard
     alterparam out_start = $centre_text
     alterparam inner1_start = $&inner1_centre
     alterparam inner2_start = $&inner2_centre
+    alterparam well_start = $&well_centre
     alterparam signal = 1
     alterparam swing = 0
     reset
@@ -210,18 +241,22 @@ if guard
     * Shifting out moves the OTA's balance and with it the input current, so the
     * first start is off by a little. The drift of a short run, times the time
     * constant of the two 3.33 pF feedback units against the replicas' slope,
-    * gives the rest.
-    save v(out)
-    tran 10u 0.2 0 10u
-    meas tran first_early avg v(out) from=0.09 to=0.1
-    meas tran first_late avg v(out) from=0.19 to=0.2
-    let first_drift = (first_late - first_early) / 0.1
-    let correction = first_drift * 6.67p / $conductance_text
-    let centre = $centre_text + correction
-    let out_correction_mv = 1e3 * correction
-    echo "out_correction_mv = $&out_correction_mv"
-    alterparam out_start = $&centre
-    reset
+    * gives the rest. With the coupled well the slope misses the settling rate by a
+    * few tens of percent at tt, so the correction is made twice.
+    repeat 2
+      save v(out)
+      tran 10u 0.2 0 10u
+      meas tran first_early avg v(out) from=0.09 to=0.1
+      meas tran first_late avg v(out) from=0.19 to=0.2
+      let first_drift = (first_late - first_early) / 0.1
+      let correction = first_drift * 6.67p / $conductance_text
+      let centre = $centre_text + correction
+      set centre_text = "$&centre"
+      let out_correction_mv = 1e3 * correction
+      echo "out_correction_mv = $&out_correction_mv"
+      alterparam out_start = $&centre
+      reset
+    end
 
     * DISTORTION
     save v(out) v(vcm)
