@@ -241,22 +241,36 @@ if guard
     * Shifting out moves the OTA's balance and with it the input current, so the
     * first start is off by a little. The drift of a short run, times the time
     * constant of the two 3.33 pF feedback units against the replicas' slope,
-    * gives the rest. With the coupled well the slope misses the settling rate by a
-    * few tens of percent at tt, so the correction is made twice.
-    repeat 2
-      save v(out)
-      tran 10u 0.2 0 10u
-      meas tran first_early avg v(out) from=0.09 to=0.1
-      meas tran first_late avg v(out) from=0.19 to=0.2
-      let first_drift = (first_late - first_early) / 0.1
-      let correction = first_drift * 6.67p / $conductance_text
-      let centre = $centre_text + correction
-      set centre_text = "$&centre"
-      let out_correction_mv = 1e3 * correction
-      echo "out_correction_mv = $&out_correction_mv"
-      alterparam out_start = $&centre
-      reset
+    * gives a first step. With the coupled well that slope misses the settling rate by
+    * a few tens of percent at tt, so a second run from the corrected centre and a
+    * secant through the two drifts give the centre where the drift vanishes.
+    set centre_first_text = "$centre_text"
+    save v(out)
+    tran 10u 0.2 0 10u
+    meas tran first_early avg v(out) from=0.09 to=0.1
+    meas tran first_late avg v(out) from=0.19 to=0.2
+    let drift_first = (first_late - first_early) / 0.1
+    let centre_second = $centre_first_text + drift_first * 6.67p / $conductance_text
+    set drift_first_text = "$&drift_first"
+    set centre_second_text = "$&centre_second"
+    alterparam out_start = $centre_second_text
+    reset
+    save v(out)
+    tran 10u 0.2 0 10u
+    meas tran second_early avg v(out) from=0.09 to=0.1
+    meas tran second_late avg v(out) from=0.19 to=0.2
+    let drift_second = (second_late - second_early) / 0.1
+    let centre_first = $centre_first_text
+    let centre_second = $centre_second_text
+    let drift_first = $drift_first_text
+    let centre = centre_second
+    if abs(drift_second - drift_first) gt 1e-6
+      let centre = centre_second - drift_second * (centre_second - centre_first) / (drift_second - drift_first)
     end
+    let out_correction_mv = 1e3 * (centre - centre_first)
+    echo "out_correction_mv = $&out_correction_mv"
+    alterparam out_start = $&centre
+    reset
 
     * DISTORTION
     save v(out) v(vcm)

@@ -18,15 +18,21 @@ Design
    inn ──┤Cin├──┬── xm ──(−)┘             │
                 ├──Cf─────────────────────┤
                 └─ Rps ───────────────────┘
-   cusp_ref ── ibias ──> cusp_ota
+   cusp_ref ── ibias, vcasc ──> cusp_ota
+   cusp_ref ── vtune ──> both Rps
    settle_n ── PMOS switch across each Rps
 
 The input capacitors Cin (24 cap_cmim units of 3.33 pF) and the feedback capacitors Cf
 (two units) set the gain to the unit ratio of 12, less the finite loop gain of the OTA. The
-OTA is a symmetrical single stage: an NMOS pair on a mirrored tail, PMOS diode loads mirrored
-1:2 and an NMOS output mirror, biased by a constant-gm beta-multiplier reference. Each
-pseudo-resistor Rps is three anti-parallel diode-connected PMOS pairs in series. It holds
-the OTA inputs at DC, carries the pair's gate current, and with Cf sets the lower band edge.
+OTA is a symmetrical single stage: a cascoded NMOS pair on a mirrored tail, PMOS diode loads
+mirrored 1:2 and an NMOS output mirror, biased by a constant-gm beta-multiplier reference.
+The cascodes hold the pair's drains down only at fast process, high temperature and high
+supply, where the drains' overlap tunnelling would otherwise dominate the input current.
+Each pseudo-resistor Rps is three anti-parallel diode-connected PMOS pairs in series. It
+holds the OTA inputs at DC, carries the pair's gate current, and with Cf sets the lower band
+edge. Its wells sit at vtune, which a servo in the reference sets from a replica so that the
+chain is about 120 Gohm at tt, within about 0.18 V below to 0.30 V above vcm; at 1 kHz the
+wells follow half of the output swing, so the chain does not rectify it.
 The settle switch across each Rps (1.0 to 2.6 Mohm) is closed while settle_n is low, so the
 inputs settle within the 500 us hold after power-up instead of over the seconds that Rps
 alone would take. The OTA core with its bias mirror is drawn in common-centroid
@@ -70,7 +76,8 @@ Port       Type      Description
 vdd        supply    1.08 to 1.32 V
 vss        ground
 inp, inn   input     differential input from the electrodes, AC-coupled through Cin
-vcm        input     common-mode reference, 0.50 V; draws under 1 pA
+vcm        input     common-mode reference, 0.50 V; the tune replica draws 0.3 nA at tt
+                     and 0.6 nA at ff_hot from it
 settle_n   input     low closes the settle switches; high in normal operation
 out        output    amplified signal about vcm, into the ADC's sampling capacitor
 ========== ========= ==============================================================

@@ -149,6 +149,122 @@ Pseudo-resistor
 - The settle switch's well is on its b side, so it adds no junction leakage to xp or xm. In
   the first build its 2u drain on a well at vdd leaked 5 pA into a at ff_hot.
 
+Revision 3: input node
+----------------------
+
+At ff_hot revision 2 put 14.4 pA on each input node (dc bench, extracted core), which bounds
+the lower band edge near 5 Hz with any pseudo-resistor, and its diode-connected element gave
+62 Hz there and 3.35 uVrms of the noise at tt. Revision 3 lowers the node current first and
+tunes the element second.
+
+**Pair drain.** One pair device at 1.1 uA with its gate at 0.50 V (bench/char/pair_drain.spice,
+``make char``) draws, in pA out of the gate:
+
+=============== ========== ============ ============= ============ ============ ============
+Device          Drain at   tt           ss_cold       ff_hot       ss, 1.08 V,  ff, 1.08 V,
+                                                                   70 C         70 C
+=============== ========== ============ ============= ============ ============ ============
+300u/1.5u       load       +0.66        -0.26         +45.2        -0.24        +4.4
+300u/1.5u       VDS 120 mV -0.67        -0.29         +3.8         -0.23        +3.3
+212u/2.12u      VDS 120 mV -0.98        -0.37         +1.0         -0.35        +0.7
+150u/3u         VDS 120 mV -1.58        -0.55         -2.3         -0.58        -2.5
+75u/6u          VDS 120 mV -4.5         -1.40         -14.7        -1.66        -14.8
+300u/1.5u, 0.55 VDS 120 mV -0.74        -0.30         +3.1         -0.25        +2.6
+=============== ========== ============ ============= ============ ============ ============
+
+"load" is the drain at the level that revision 2's diode load M3 gives it at 1.1 uA (0.67,
+0.50 and 0.86 V at tt, ss_cold and ff_hot). The overlap part grows exponentially with the
+drain's height, so holding the drain 120 mV above the source cuts the ff_hot current tenfold.
+A narrower pair at the same area lowers it further at ff_hot but raises it at every other
+corner, and a higher vcm (last row) changes little. We kept revision 2's 300u/1.5u pair and
+put an NMOS cascode (M1C, M2C, 24u/1u) on it.
+
+- **The cascode must act only at fast and hot.** A cascode that holds the pair's VDS at 130 mV
+  everywhere (gate one VGS above the tail) lowers the drain at ss_cold too, where the channel
+  part then dominates and the drop grows past 0.2 V. vcasc is therefore three NMOS diodes in
+  cusp_ref: high at slow and cold, where the cascode sits in triode and out of the way, and
+  low enough at ff_hot to hold the drain near 0.6 V.
+- **Two long diodes put vcasc 0.25 V too high at ff_hot.** At 0.3u/32u they are strongly
+  inverted, and the reference's current rises 1.8 times at ff_hot, so vcasc rose with the
+  overdrive and the cascode never clamped (-18 pA). Three 0.3u/3.3u diodes sit near their
+  threshold voltages: 138 mV on the pair and -1.4 pA at ff_hot on the schematic.
+- **The OTA bench with an ideal bias missed its row.** Fed from fixed currents the cascode
+  clamped at ff_hot with 39 mV on the pair, and the open-loop gain fell to 45.1 dB. The bench
+  now biases the core from cusp_ref, as the channel does: 46.3 to 49.6 dB.
+
+**Element.** One stage of two anti-parallel 0.15u/0.3u PMOS (bench/char/pseudo_stage.spice),
+tuned to 25 pS:
+
+================================ ======= ======= ======= ============ ============
+Well control                     tt      ss_cold ff_hot  ss, 1.08 V,  ff, 1.08 V,
+                                                         70 C         70 C
+================================ ======= ======= ======= ============ ============
+vtune above the node (V)         0.242   0 (rail) 0.30   0.227        0.30 (rail)
+g0 (pS)                          25      1.69    1490    25           1490
+alpha (1/V)                      5.5     7.2     4.8     5.3          4.8
+end node's junction leakage (fA) 1.3     0       127     84           127
+drop at 0.1 / 1 pA (mV)          4 / 36  48 / 123 < 2    1 / 35       < 2
+================================ ======= ======= ======= ============ ============
+
+Gate control reaches 25 pS at every corner, but the stage saturates at 1.4 to 2.0 pA, which
+leaves no margin over the ff_hot node current, so we chose well control. cusp_pseudo is three
+such stages with all six wells on vtune. cusp_ref's tune generator holds a replica of 160
+stages in parallel at 0.31 nA (17 nA from a divider off the reference, mirrored down) 59 mV
+below vcm with an NMOS servo pair of 8:1, between a lower clamp and an upper rail one VSG
+above vcm (bench/char/tune.spice). It draws 44 nA at tt.
+
+=========================== ======= ======= ======= ============ ============
+Tune generator and chain    tt      ss_cold ff_hot  ss, 1.08 V,  ff, 1.08 V,
+                                                    70 C         70 C
+=========================== ======= ======= ======= ============ ============
+vtune - vcm (V)             +0.251  -0.175  +0.298  +0.214       +0.294
+chain R (Gohm)              120     449     1.98    88           1.95
+settling after the ramp     186 us  126 us  26 us   251 us       27 us
+=========================== ======= ======= ======= ============ ============
+
+- **The unpowered channel did not converge at ss_cold.** With vcm up and vdd at 0, vtune sat
+  at 0 V and the p+ diffusions on vcm, xp and xm forward-biased the wells of the replica and
+  the chains (39 uA into the replica through the 10 kohm vcm feed). A long PMOS keeper (MK1)
+  from vcm to vtune, with its gate on vdd, holds vtune at vcm until vdd rises past it. The
+  startup bench still failed to find that operating point with the extracted core, so it now
+  starts from every node at 0 V.
+- **The extracted core's operating point failed at ss_cold with 5 um pair fingers.** The
+  compact layout first drew the pair as 60 fingers of 5 um; Magic's netlist gives each finger
+  with pre_layout = 0 (shorter gate overlap), and no gmin or source stepping converged. The
+  same fingers with pre_layout = 1, or merged, converged, and so did 10 um and 25 um fingers,
+  while 12.5 um fingers failed too. The pair is 30 fingers of 10 um.
+- **A fixed well rectifies the output swing at ss_cold.** With the wells on vtune, the
+  replicas of the thd bench put the settled mean 40 mV below vcm at ss_cold (alpha 8.4 per
+  volt with vtune 0.175 V below the node), twice the 19 mV that the plan estimated, and the
+  excursion was 168 mV against 150 mV, still drifting 5.7 mV/s (thd bench, extracted core).
+  The stage wells are now an internal node of cusp_pseudo, coupled to b and to vdd by two
+  1 pF cmim capacitors and held at vtune through an anti-parallel 2u/0.3u pair, so at 1 kHz
+  they follow half of b's swing and the two ends of the chain modulate in opposite senses.
+  The predicted shift falls to -4 mV at tt and -21 mV at ss_cold. Coupling b to xm instead of
+  vdd would have added 0.5 pF to Cf. A switch on settle_n sets the well while settle_n is low.
+- **A weaker well path left nine replicas without an operating point.** With the path at
+  0.6u (8.5 pS at ss_cold) the thd bench's nine replicas found no operating point at
+  ss_cold, even alone; at 2u (25 pS) they do. Its corner with the two capacitors is then
+  2 Hz at ss_cold, 60 Hz at tt and 2 kHz at ff_hot, where the well follows 1 kHz only in
+  part, and the rectification there is the fixed well's.
+- **One correction of the thd bench's start did not settle at tt.** The slope of the replicas
+  misses the settling rate with the coupled well, and a first run left 2 mV/s. The bench now
+  runs twice from the predicted centre and takes the secant of the two drifts.
+- **The extracted pair draws twice the schematic's current at ss_cold.** Its shorter overlap
+  leaves the channel part: 0.23 pA into each input against 0.13 pA, so the drop is 125 mV
+  against the 120 mV target (row drop_cold). A longer lower clamp moved it by less than 1 mV.
+- **The band edge at ff_hot is set by the element, not the current.** The node current there
+  is 1.2 pA, which with a 70 mV lift would allow 0.4 Hz, but 0.3 V of well authority lowers g0
+  only five times, to 1.5 nS a stage, so the band edge is 12.9 Hz (62 Hz in revision 2). The
+  1 Hz goal needs about 125 pS a stage there, which at the element's 4,000:1 spread from
+  ss_cold leaves too little conductance at ss_cold for the drop. Gate control, or a wider
+  authority with the cold rail forward-biased further, is what could reach it.
+- The model's pseudo-resistor law is now fitted from a sweep of b with a held at vcm, as out
+  moves across the feedback element, so its asymmetry carries the well's rectification. The
+  model's lower band edge agrees with the transistors within 2 % at every corner (model
+  bench): 0.188 against 0.188 Hz at tt, 0.074 against 0.074 Hz at ss_cold, 13.1 against
+  12.9 Hz at ff_hot.
+
 Distortion at ff_hot
 --------------------
 

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it and worked concrete
 cases through it: headroom, range, stability and start-up at the worst corner with real
-loads, the budgets, and the CI time. Later readings of the first build and of revision 2 of
-the plan added cases 14 to 22. Each row gives the failing case, its severity, the fix, what
+loads, the budgets, and the CI time. Later readings of the first build and of revisions 2 and
+3 of the plan added cases 14 to 28. Each row gives the failing case, its severity, the fix, what
 covers it and its result now. Results are from ``signoff run signoff/channel.toml`` with the
 drawn OTA core extracted and the other three blocks as schematics, unless the row names
 another run.
@@ -167,6 +167,50 @@ another run.
      - M7/M8 at 10.4u/40u, twice the first build's width
      - row out_bottom (lowest output at least 0.32 V); thd at every corner
      - 0.386, 0.373, 0.387 V (tt, ss_cold, ff_hot)
+   * - 23
+     - The band edge at fast and hot is bounded by the node current, and the lift eats the
+       pair's headroom at ff, 1.08 V, 70 C
+     - high
+     - Pair cascodes that clamp the pair's drain at fast and hot; the node current at ff_hot
+       falls from 14.4 to 1.2 pA; own rows at ff, 1.08 V, 70 C
+     - dc and ac benches; rows lift_hot_low_supply, pair_headroom_hot_low_supply,
+       hp_corner_hot_low_supply
+     - Lift 5.6 mV (met); pair VDS 97 mV against 120 mV and band edge 13.0 Hz, both listed
+       open; node current there 3.3 pA
+   * - 24
+     - A feedback pseudo-resistor with a fixed well rectifies the output swing
+     - high
+     - Limited authority, as planned; the rectification measured is twice the estimate, so
+       wells AC-coupled to half of the swing were tried, which cancel it at tt but leave the
+       thd bench without an operating point at ss_cold
+     - rows out_range and out_settled at ss_cold
+     - Excursion 168 mV and drift 5.7 mV/s at ss_cold, listed open; 134 and 129 mV at tt and
+       ff_hot
+   * - 25
+     - A reverse-biased well leaks into the chain's nodes
+     - high
+     - Authority from about 0.18 V below to 0.30 V above the node
+     - pseudo-resistor stage deck at ff_hot and at ff, 1.08 V, 70 C; dc bench node current
+     - 0.13 pA a terminal at ff_hot with vtune at its 0.30 V rail
+   * - 26
+     - The chopper target sat below the floor of what stays unchopped
+     - medium
+     - The output chopper takes the loads and mirrors inside it; target 4.5 uVrms
+     - noise bench of the chopper mode's time-invariant equivalent
+     - Open: the chopper mode is not built
+   * - 27
+     - Series segments of a long device fail LVS
+     - medium
+     - Long devices keep full-length fingers; the compact rows are evened by their end
+       dummies' lengths
+     - LVS in signoff/ota.toml; ota bench at every corner
+     - LVS match; open-loop gain 46.3 to 49.6 dB; core 267.72 x 54.10 um (14,484 um2)
+   * - 28
+     - The pair's reshape does not lower the node current
+     - high
+     - The pair stays 300u/1.5u; its drain is held down at fast and hot by the cascodes
+     - pair drain deck at five corners; dc bench node current
+     - 1.2 pA at ff_hot, 0.18 pA at tt, 0.23 pA at ss_cold (extracted core)
 
 Consistent on review: the gain window, the cmim ratio mismatch, the power budget, the
 bandwidth margin, the noise budget's root sum of squares and the CI time. The whole sign-off

@@ -20,9 +20,9 @@ set wr_singlescale
 set wr_vecnames
 
 * LAW
-* The wells sit at vtune, so the element conducts more as its nodes rise toward vcm's
-* level from below and less above it. b is swept, as out moves in the channel, so the fit
-* carries the rectification of the output swing.
+* b is swept, as out moves across the feedback element. This is the DC law, with the wells
+* held at vtune; at 1 kHz the coupled well follows half of b's swing and cancels most of the
+* rectification that this law's asymmetry holds.
 dc vb $&from $&to 2m
 let i_ab = -i(va)
 wrdata pseudo_law.txt i_ab

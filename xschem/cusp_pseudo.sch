@@ -56,33 +56,34 @@ T {COUPLED WELL} -60 560 0 0 0.4 0.4 {}
 T {With the wells held fixed, each stage conducts more as its nodes rise toward the well,
 so the element rectifies b's swing and moves the mean of out. The middle of the chain
 swings by half of b, and a well that follows it keeps the mean conductance flat.} -60 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 760 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 760 0 0 {name=C1 model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 730 0 0 {name=l29 sig_type=std_logic lab=b}
 C {lab_pin.sym} 0 790 0 0 {name=l30 sig_type=std_logic lab=well}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C2 model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l31 sig_type=std_logic lab=well}
 C {lab_pin.sym} 0 930 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {C1, C2 26u x 26u, about 1 pF each: equal halves
-give the well half of b's swing, and 2 pF dwarfs the
-few femtofarads the wells add. On b and vdd, never
+T {C1, C2 18.4u x 18.4u, about 0.5 pF each: equal halves
+give the well half of b's swing, and 1 pF dwarfs the
+few femtofarads the wells add, while vtune can still
+slew both wells within the settle_n hold at ss_cold. On b and vdd, never
 across a and b, which would add to the feedback capacitor.} 60 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 760 0 0 {name=M8 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 760 0 0 {name=M8 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 790 0 0 {name=l33 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 380 760 0 0 {name=l34 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 420 730 0 0 {name=l35 sig_type=std_logic lab=well}
 C {lab_pin.sym} 420 760 0 0 {name=l36 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M9 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M9 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 0 {name=l37 sig_type=std_logic lab=well}
 C {lab_pin.sym} 380 900 0 0 {name=l38 sig_type=std_logic lab=well}
 C {lab_pin.sym} 420 870 0 0 {name=l39 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 420 900 0 0 {name=l40 sig_type=std_logic lab=well}
-T {M8, M9 2u/0.3u anti-parallel at zero bias: the DC path from vtune,
+T {M8, M9 4u/0.3u anti-parallel at zero bias: the DC path from vtune,
 mirror-symmetric so the well's swing does not move its mean. About
-25 pS at ss_cold, 0.8 nS at tt and 27 nS at ff_hot: the well follows
-1 kHz from 2 Hz at ss_cold and 60 Hz at tt, and only in part at ff_hot,
-where the element rectifies least. At 0.6u the well conducts under
-10 pS at ss_cold and the operating point with the thd bench's
-replicas does not converge.} 460 740 0 0 0.2 0.2 {}
+50 pS at ss_cold and 1.6 nS at tt: the well follows 1 kHz from about
+10 Hz at ss_cold and 250 Hz at tt, and only in part at ff_hot, where
+the element rectifies least. Narrower, the well conducts too little at
+ss_cold and the operating point with the thd bench's nine replicas
+does not converge.} 460 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=M10 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 0 {name=l41 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 380 1040 0 0 {name=l42 sig_type=std_logic lab=settle_n}

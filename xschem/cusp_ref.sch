@@ -135,12 +135,12 @@ C {lab_pin.sym} 1680 300 0 0 {name=l106 sig_type=std_logic lab=tune_bias}
 C {lab_pin.sym} 1720 330 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 300 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {wide diode, low VGS} 1740 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MT3 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MT3 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l109 sig_type=std_logic lab=servo_tail}
 C {lab_pin.sym} 1980 300 0 0 {name=l110 sig_type=std_logic lab=tune_bias}
 C {lab_pin.sym} 2020 330 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 300 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {servo tail, 3 nA} 2040 340 0 0 0.2 0.2 {}
+T {servo tail, 6 nA: slews vtune down across both wells at ss_cold} 2040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=MT4 l=60u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 270 0 0 {name=l113 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 2280 300 0 0 {name=l114 sig_type=std_logic lab=tune_bias}
