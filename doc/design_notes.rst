@@ -120,6 +120,20 @@ The noise row is met. Four recorded attempts, each with the channel or block fig
 The pseudo-resistors now contribute 3.3 uVrms, up from 0.9, because revision 2's short series
 pairs conduct more at tt (error budget).
 
+The 6.5 uVrms stretch row is still missed. Three recorded attempts at it, extracted core,
+noise bench at tt:
+
+1. Revision 2: 6.82 uVrms, 3.35 of it from the pseudo-resistors.
+2. Revision 3, the tuned pseudo-resistors at 120 Gohm: 6.64 uVrms. The pseudo-resistors give
+   2.08 uVrms, but the OTA rose from 5.94 to 6.31 uVrms: the pair's 10 um fingers give
+   4.82 uVrms against 4.38 with 25 um fingers (schematic split).
+3. The replica's current lowered to 0.6 times, for 160 Gohm: 6.60 uVrms with 1.87 uVrms
+   from the pseudo-resistors, and vtune 77 mV below its upper rail at tt. Not kept, for that
+   rail.
+
+With the OTA at 6.3 uVrms, the row needs the pseudo-resistors under 1.5 uVrms, about
+240 Gohm, beyond the tune's range at tt, or wider pair fingers again.
+
 Pseudo-resistor
 ---------------
 
@@ -329,15 +343,15 @@ Layout rules
   hides a gap whose both sides are wide: two 0.31 um Metal1 lines 0.19 um apart over 5 um give
   no marker. Our rule script (layout/ihp_rules.py) checks wide lines among themselves and the
   rest against them, and measures LU.b as a true 20 um distance from every part of the N+
-  area. The drawn core has no violation of either. Every Metal1 line of the core is 0.31 um and
-  so counts as wide. Its nearest gap beside one over a run above 1 um is 0.74 um, and its
-  farthest N+ lies 14.4 um from the guard ring.
+  area. The compact core of revision 3 has no violation of either (rules bench); the
+  distances of revision 2's core (0.74 um nearest wide-line gap, 14.4 um to the farthest N+)
+  were not measured again.
 
 Crossings
 ---------
 
-Every channel bench, and the OTA's own bench, was run once on the extracted core at the
-crossings that the ranges allow (``make crossings``). The passives follow the process corner
+Every channel bench, and the OTA's own bench, was run once on revision 2's extracted core at
+the crossings that the ranges allow (``make crossings``). The passives follow the process corner
 in the first four rows; in the last two they are set against it.
 
 ======================== ======== ======== ======== ======= ========== ======== ======= =========
@@ -361,6 +375,16 @@ Every binding row holds at every crossing, and so do the release gain (20.57 dB 
 - The pair's VDS falls to 116 mV at ss, 1.08 V and 70 C, and to 81 mV at ff, 1.08 V and 70 C,
   against the 4 UT of the pair_headroom row. The pair then sits near the edge of saturation:
   the gain and THD hold, and CMRR falls to 63 dB. This stays listed in signoff/pending.
+- **Revision 3 at the 1.08 V, 70 C crossings** (dc bench, extracted core, run through the own
+  rows of signoff/channel.toml): the pair has 155 mV at ss, which closes that crossing, and
+  97 mV at ff, still short of 120 mV. Three attempts are on record at ff: 81 mV in revision 2
+  (loads at W/L 0.75), 74 mV on revision 3's schematic with 25 um pair fingers, where the
+  cascode sits in triode and costs 11 mV, and 97 mV on the compact core, whose 10 um fingers
+  raise VGS1. VDS1 = vdd - vcm - lift - (VSG3 - VGS1), with VSG3 - VGS1 near 0.48 V there, so
+  the row needs lower-VSG loads (wider M3 to M6, against the core's area and the x1 pole) or a
+  higher VGS1 (a narrower pair, against its gate current at every other corner). It stays in
+  signoff/pending as row pair_headroom_hot_low_supply. The other crossings were not run again
+  for revision 3.
 - With the passives at bcs against ss transistors the excursion is 146 mV, the closest of any
   case to 150 mV. The pseudo-resistor drops there are 159 and 153 mV (dc bench), against 117
   and 108 mV at ss_cold, and the tail keeps 198 mV.

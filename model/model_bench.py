@@ -283,6 +283,7 @@ def block_parameters(folder, vdd):
     # which itself follows the common mode.
     run_deck(folder, "ota_gate", "model/ota_gate.spice", {"level": VCM})
     gate = read_columns(os.path.join(folder, "ota_gate.txt"), 4)
+    gate = gate[np.argsort(gate[:, 1])]
     common_mode = operating_common_mode(law, gate[:, 1], gate[:, 2])
     i_gate = float(np.interp(common_mode, gate[:, 1], gate[:, 2]))
 

@@ -18,7 +18,9 @@ set num_threads=1
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-dc vin 0.2 0.56 5m
+* The sweep starts at the operating level and runs down: from 0.2 V up, the first point's
+* operating point fails at ss_cold on the extracted core.
+dc vin 0.56 0.2 -5m
 let v_minus = v(minus)
 let i_minus = (v(feed) - v(minus)) / 10g
 let i_plus = (v(feed) - v(plus)) / 10g
