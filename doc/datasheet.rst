@@ -3,7 +3,7 @@ cusp-exg datasheet
 
 cusp-exg is one channel of the analog front end of a wearable ECG patch: a capacitively
 coupled amplifier in IHP SG13G2 with sg13_lv devices. It gives 21.1 dB of midband gain up to
-more than 50 kHz, with 6.8 uVrms of input noise from 0.5 Hz to 10 kHz, draws 10.1 uW from
+at least 49 kHz, with 6.6 uVrms of input noise from 0.5 Hz to 10 kHz, draws 10.1 uW from
 1.2 V, and drives the patch ADC's 2 pF sampling capacitor directly.
 
 Design
@@ -104,30 +104,34 @@ Results
 ================================== ======================= ========== ========= ============
 Parameter                          Value                   Source     Run       Corner
 ================================== ======================= ========== ========= ============
-Midband gain at 1 kHz              21.09 to 21.17 dB       extracted  sign-off  every corner
-Gain over 20 mismatch samples      21.134 to 21.150 dB     extracted  sign-off  tt, 3 sigma
-Upper -3 dB frequency into 2 pF    51.1 kHz least          extracted  sign-off  ss_cold
-Lower -3 dB frequency              0.019 Hz                extracted  sign-off  ss_cold
-                                   0.82 Hz                 extracted  sign-off  tt
-                                   62 Hz                   extracted  sign-off  ff_hot
-Input noise, 0.5 Hz to 10 kHz      6.82 uVrms              extracted  sign-off  tt
-                                   7.05 uVrms              schematic  schematic tt
-THD, 20 mVpp at 1 kHz              -53.1 dBc worst         extracted  sign-off  ff_hot
-Loop phase margin                  60.7 deg least          extracted  sign-off  ff_hot
-Reference settling, 50 us after    within 2.1e-6 %         extracted  sign-off  every corner
+Midband gain at 1 kHz              21.08 to 21.21 dB       extracted  sign-off  every corner
+Gain over 20 mismatch samples      21.137 to 21.158 dB     extracted  sign-off  tt, 3 sigma
+Upper -3 dB frequency into 2 pF    49.1 kHz least          extracted  sign-off  ss_cold
+Lower -3 dB frequency              0.080 Hz                extracted  sign-off  ss_cold
+                                   0.19 Hz                 extracted  sign-off  tt
+                                   14.8 Hz                 extracted  sign-off  ff_hot
+Input noise, 0.5 Hz to 10 kHz      6.64 uVrms              extracted  sign-off  tt
+THD, 20 mVpp at 1 kHz              -51.3 dBc worst         extracted  sign-off  ff_hot
+Loop phase margin                  57.6 deg least          extracted  sign-off  ff_hot
+Reference settling, 50 us after    within 2.3e-3 %         extracted  sign-off  every corner
 the supply ramp
-Supply power                       10.10 uW                extracted  sign-off  tt
-Output excursion, 20 mVpp          127 mV from vcm         extracted  sign-off  ss_cold
-Output offset                      -6.9 to +4.7 mV         extracted  sign-off  tt, 3 sigma
-CMRR at 50 Hz                      64.6 dB least           extracted  sign-off  tt, 3 sigma
-Model gain against transistors     within 0.019 dB         model      sign-off  every corner
+Supply power                       10.13 uW                extracted  sign-off  tt
+Output excursion, 20 mVpp          143 mV from vcm         extracted  sign-off  ss_cold
+Output offset                      -19.4 to +12.2 mV       extracted  sign-off  tt, 3 sigma
+CMRR at 50 Hz                      71.3 dB least           extracted  sign-off  tt, 3 sigma
+Input node current                 0.25, 0.19, 1.2 pA      extracted  sign-off  ss_cold, tt,
+                                                                                ff_hot
+Model gain against transistors     within 0.018 dB         model      sign-off  every corner
 Layout rules LU.b and wide-line    0 violations            drawn core sign-off
 spacing
 ================================== ======================= ========== ========= ============
 
-The lower band edge follows the pseudo-resistors' subthreshold current, which spreads over
-three decades from ss_cold to ff_hot. At ff_hot it is 62 Hz, so an ECG record at that corner
-loses its low frequencies.
+The lower band edge follows the pseudo-resistors, whose subthreshold conductance spreads
+over more than three decades from ss_cold to ff_hot. vtune narrows the spread to about
+200 times, but its 0.3 V of authority runs out at ff_hot, where the edge is 14.8 Hz, so an
+ECG record at that corner still loses its lowest frequencies. The output excursion is taken
+from a mean that still drifts 3.2 mV/s at ss_cold and 4.3 mV/s at tt, towards vcm at
+ss_cold; the drift row is open (signoff/pending).
 
 .. figure:: gain.png
 
@@ -149,12 +153,12 @@ drawn from the kit's devices (a transmission gate of about 1 kohm at tt).
 ============ =================== =================== =======================
 Corner       Reset to 0 V        Reset to vdd        Source, run
 ============ =================== =================== =======================
-tt           7.75 us             7.79 us             extracted, datasheet
-ss_cold      15.63 us            15.64 us            extracted, datasheet
-ff_hot       6.01 us             6.00 us             extracted, datasheet
+tt           7.39 us             7.44 us             extracted, datasheet
+ss_cold      16.21 us            16.21 us            extracted, datasheet
+ff_hot       6.03 us             6.02 us             extracted, datasheet
 ============ =================== =================== =======================
 
-The ADC must track for at least 15.7 us. It must accept 0.35 to 0.65 V, vcm +- 150 mV, which
+The ADC must track for at least 16.3 us. It must accept 0.35 to 0.65 V, vcm +- 150 mV, which
 the output excursion row bounds for the 20 mVpp test signal. Beyond that range out stays
 linear, with the OTA's open-loop gain within 6 dB of its value at vcm, between the levels
 below (model, from the OTA block at each corner):
@@ -162,9 +166,9 @@ below (model, from the OTA block at each corner):
 ============ ================== ======================
 Corner       Linear range       Source, run
 ============ ================== ======================
-tt           0.255 to 0.965 V   model bench, sign-off
+tt           0.255 to 0.970 V   model bench, sign-off
 ss_cold      0.200 to 0.890 V   model bench, sign-off
-ff_hot       0.350 to 1.010 V   model bench, sign-off
+ff_hot       0.350 to 1.015 V   model bench, sign-off
 ============ ================== ======================
 
 Behavioural model
@@ -199,20 +203,20 @@ files about 50 times faster after a 12 s build; at these lengths that is not nee
 ============ =========== =========== ============ ============ ============ ============
 Corner       Gain model  Gain trans. f_high model f_high trans f_low model  f_low trans.
 ============ =========== =========== ============ ============ ============ ============
-tt           21.157 dB   21.143 dB   88 kHz       92 kHz       0.82 Hz      0.82 Hz
-ss_cold      21.104 dB   21.085 dB   52 kHz       51 kHz       0.016 Hz     0.019 Hz
-ff_hot       21.184 dB   21.169 dB   154 kHz      172 kHz      62 Hz        62 Hz
+tt           21.163 dB   21.147 dB   91 kHz       93 kHz       0.193 Hz     0.193 Hz
+ss_cold      21.093 dB   21.075 dB   52 kHz       49 kHz       0.080 Hz     0.080 Hz
+ff_hot       21.223 dB   21.210 dB   166 kHz      186 kHz      15.1 Hz      14.8 Hz
 ============ =========== =========== ============ ============ ============ ============
 
 The model's columns come from the model bench of the sign-off run, the transistors' from the
 channel's ac bench on the extracted core in the same bench. The model's band edges are those
-of its own equations linearised at the operating point. At ss_cold the blocks put the inputs
-85 mV below vcm, where the whole channel puts them 117 mV below, so the model's lower band
-edge is lower there.
+of its own equations linearised at the operating point. The pseudo-resistor's law is fitted
+from a DC sweep of the element with its wells at vtune, so the model carries the fixed
+well's rectification, which the coupled well cancels at 1 kHz in the channel.
 
 On the 8 s ECG-like record (tests/cases/ecg_beat.txt, 1.5 mV R waves at 72 beats a minute
-with 0.2 mV of baseline wander), with its noise on, the model's out has a mean of 0.5001 V and
-stays within 0.494 and 0.517 V (model, model run, tt).
+with 0.2 mV of baseline wander), with its noise on, the model's out has a mean of 0.5002 V and
+stays within 0.494 and 0.518 V (model, model run, tt).
 
 .. figure:: ecg.png
 
@@ -221,9 +225,10 @@ stays within 0.494 and 0.517 V (model, model run, tt).
 Layout
 ------
 
-The OTA core with its bias mirror is 479 by 64 um. The input pair is drawn D-A-B-B-A-D, the
-output mirror sits as an ABBA group on the symmetry axis, the tail mirror is split to both
-outer ends, and dummies pad every row to equal width. It has no DRC error, matches its
+The OTA core with its bias mirror is 267.72 by 54.10 um (14,484 um2). The input pair is drawn
+D-A-B-B-A-D with its cascodes at the row's ends, the output mirror sits as an ABBA group on
+the symmetry axis, the tail mirror is split to both outer ends, and each row is evened to the
+same width by the length of its end dummy. It has no DRC error, matches its
 schematic in LVS (``signoff run signoff/ota.toml``), and has no violation of LU.b or of the
 wide-line spacing rules in our own rule script.
 

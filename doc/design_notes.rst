@@ -125,8 +125,8 @@ noise bench at tt:
 
 1. Revision 2: 6.82 uVrms, 3.35 of it from the pseudo-resistors.
 2. Revision 3, the tuned pseudo-resistors at 120 Gohm: 6.64 uVrms. The pseudo-resistors give
-   2.08 uVrms, but the OTA rose from 5.94 to 6.31 uVrms: the pair's 10 um fingers give
-   4.82 uVrms against 4.38 with 25 um fingers (schematic split).
+   2.10 uVrms, but the OTA rose from 5.94 to 6.31 uVrms: the pair's 10 um fingers give
+   4.81 uVrms against 4.38 with 25 um fingers (schematic split).
 3. The replica's current lowered to 0.6 times, for 160 Gohm: 6.60 uVrms with 1.87 uVrms
    from the pseudo-resistors, and vtune 77 mV below its upper rail at tt. Not kept, for that
    rail.
@@ -246,38 +246,49 @@ settling after the ramp     186 us  126 us  26 us   251 us       27 us
   compact layout first drew the pair as 60 fingers of 5 um; Magic's netlist gives each finger
   with pre_layout = 0 (shorter gate overlap), and no gmin or source stepping converged. The
   same fingers with pre_layout = 1, or merged, converged, and so did 10 um and 25 um fingers,
-  while 12.5 um fingers failed too. The pair is 30 fingers of 10 um.
+  while 12.5 um fingers failed too. The pair is 30 fingers of 10 um, so its row came out
+  shorter, and its end dummies are 58.6 um long to pad it to the other two (14,484 um2).
 - **A fixed well rectifies the output swing at ss_cold.** With the wells on vtune, the
   replicas of the thd bench put the settled mean 40 mV below vcm at ss_cold (alpha 8.4 per
   volt with vtune 0.175 V below the node), twice the 19 mV that the plan estimated, and the
   excursion was 168 mV against 150 mV, still drifting 5.7 mV/s (thd bench, extracted core).
   The stage wells are now an internal node of cusp_pseudo, coupled to b and to vdd by two
-  1 pF cmim capacitors and held at vtune through an anti-parallel 2u/0.3u pair, so at 1 kHz
+  0.5 pF cmim capacitors and held at vtune through an anti-parallel 4u/0.3u pair, so at 1 kHz
   they follow half of b's swing and the two ends of the chain modulate in opposite senses.
-  The predicted shift falls to -4 mV at tt and -21 mV at ss_cold. Coupling b to xm instead of
-  vdd would have added 0.5 pF to Cf. A switch on settle_n sets the well while settle_n is low.
+  The predicted shift falls to -6 mV at tt and -20 mV at ss_cold, and the excursion to 118,
+  143 and 129 mV (tt, ss_cold, ff_hot). Coupling to xm instead of vdd would have added to
+  Cf. A switch on settle_n sets the well while settle_n is low.
 - **A weaker well path left nine replicas without an operating point.** With the path at
   0.6u (8.5 pS at ss_cold) the thd bench's nine replicas found no operating point at
-  ss_cold, even alone; at 2u (25 pS) they do. Its corner with the two capacitors is then
-  2 Hz at ss_cold, 60 Hz at tt and 2 kHz at ff_hot, where the well follows 1 kHz only in
-  part, and the rectification there is the fixed well's.
+  ss_cold, even alone; at 2u (25 pS) they did with 1 pF capacitors, and at 4u with the
+  0.5 pF ones. At ff_hot the path conducts tens of nanosiemens and the well follows 1 kHz
+  only in part, and the rectification there is the fixed well's.
+- **vtune had not settled at the release at ss_cold.** It must slew from vcm, where the
+  keeper holds it, down to 0.31 V across both wells while settle_n is low, and with 1 pF
+  capacitors and a 3 nA servo tail it was still 271 mV away at 500 us (startup bench). With
+  0.5 pF and a 6 nA tail it is 7.9 mV away; the servo's step at tt settles in 51 us with no
+  overshoot (tune deck).
 - **One correction of the thd bench's start did not settle at tt.** The slope of the replicas
   misses the settling rate with the coupled well, and a first run left 2 mV/s. The bench now
   runs twice from the predicted centre and takes the secant of the two drifts.
 - **The extracted pair draws twice the schematic's current at ss_cold.** Its shorter overlap
-  leaves the channel part: 0.23 pA into each input against 0.13 pA, so the drop is 125 mV
-  against the 120 mV target (row drop_cold). A longer lower clamp moved it by less than 1 mV.
+  leaves the channel part: 0.23 pA into each input against 0.13 pA, so the drop was 125 mV
+  against the 120 mV target (row drop_cold), and a longer lower clamp moved it by less than
+  1 mV. The doubled servo tail lowers vtune at ss_cold from 0.325 to 0.310 V, and the drop is
+  119 mV.
 - **The band edge at ff_hot is set by the element, not the current.** The node current there
   is 1.2 pA, which with a 70 mV lift would allow 0.4 Hz, but 0.3 V of well authority lowers g0
-  only five times, to 1.5 nS a stage, so the band edge is 12.9 Hz (62 Hz in revision 2). The
+  only five times, to 1.5 nS a stage, so the band edge is 12.9 Hz with the wells on vtune and
+  14.8 Hz with the coupled well, whose path adds its conductance there (62 Hz in revision 2). The
   1 Hz goal needs about 125 pS a stage there, which at the element's 4,000:1 spread from
   ss_cold leaves too little conductance at ss_cold for the drop. Gate control, or a wider
   authority with the cold rail forward-biased further, is what could reach it.
 - The model's pseudo-resistor law is now fitted from a sweep of b with a held at vcm, as out
   moves across the feedback element, so its asymmetry carries the well's rectification. The
   model's lower band edge agrees with the transistors within 2 % at every corner (model
-  bench): 0.188 against 0.188 Hz at tt, 0.074 against 0.074 Hz at ss_cold, 13.1 against
-  12.9 Hz at ff_hot.
+  bench, sign-off run): 0.193 against 0.193 Hz at tt, 0.080 against 0.080 Hz at ss_cold,
+  15.1 against 14.8 Hz at ff_hot. With the coupled well the DC law holds more rectification
+  than the channel shows at 1 kHz, which the model's mean shift overstates.
 
 Distortion at ff_hot
 --------------------

@@ -44,45 +44,53 @@ of its end dummy.
 
 ## Results
 
-The extracted column is `signoff run signoff/channel.toml` (what `make test` runs), with
-cusp_ota simulated from its extracted layout and the other blocks from their schematics. The
-schematic column is `signoff sim signoff/channel.toml ac noise thd tran loop startup power dc
-cmrr release --schematic --samples 20`. Both are at tt, ss_cold and ff_hot; where a row holds
-at every corner, the worst corner is named.
+Every figure is from `signoff run signoff/channel.toml` (what `make test` runs) on revision 3,
+with cusp_ota simulated from its extracted layout and the other blocks from their schematics,
+at tt, ss_cold and ff_hot; where a row holds at every corner, the worst corner is named. The
+schematic-only set of runs was not repeated for revision 3.
 
-| Row | Limit | Schematic | Extracted | Where |
-|---|---|---|---|---|
-| Midband gain at 1 kHz | 20.0 to 22.0 dB | 21.09 to 21.17 dB | 21.09 to 21.17 dB | every corner |
-| Upper -3 dB frequency into 2 pF | at least 10 kHz | 52.5 kHz | 51.1 kHz | ss_cold |
-| Input-referred noise, 0.5 Hz to 10 kHz | at most 8 uVrms | 7.05 uVrms | 6.82 uVrms | tt |
-| THD, 20 mVpp at 1 kHz | at most -50 dBc | -53.1 dBc | -53.1 dBc | ff_hot |
-| Loop phase margin | at least 55 deg | 61.3 deg | 60.7 deg | ff_hot, settle_n low, ADC open |
-| Reference settling 50 us after the ramp | within 2 % | below 2e-6 % | below 5e-6 % | every corner, both start-up cases |
-| Reference settling at ss, 1.08 V, 70 C | within 2 % | not run | 7e-5 % | ss_cold at 1.08 V, 70 C |
-| Supply power | at most 12 uW | 10.12 uW | 10.10 uW | tt |
-| Transient gain of the whole channel | 20.0 to 22.0 dB | 21.09 to 21.15 dB | 21.08 to 21.15 dB | every corner |
-| Gain over 20 mismatch samples | 20.0 to 22.0 dB | 21.13 to 21.15 dB | 21.14 to 21.15 dB | tt |
-| Gain just after settle_n release | 20.0 to 22.0 dB | 20.71 dB | 20.71 dB | ff_hot |
-| Output excursion at the 20 mVpp peaks | at most 150 mV | 133 mV | 127 mV | ss_cold |
-| Drift of the settled mean in the thd bench | at most 1 mV/s | 0.44 mV/s | 0.74 mV/s | tt |
-| Lowest output at the peaks | at least 0.32 V | 0.367 V | 0.373 V | ss_cold |
-| Pair VDS | at least 120 mV | 249 mV | 259 mV | ss_cold, tt |
-| Tail VDS | at least 100 mV | 291 mV | 249 mV | ss_cold |
-| Largest input shift | at most 250 mV | 68 mV | 117 mV | ss_cold |
-| Model against transistors | within 0.3 dB | not run | 0.019 dB | ss_cold |
-| Layout rules LU.b and wide-line spacing (own script) | no violation | | 0 | drawn core |
-| Lower -3 dB frequency (stretch) | at most 1 Hz | 0.015 to 62.2 Hz, **missed** | 0.019 to 62.1 Hz, **missed** | ff_hot |
-| Noise (stretch) | at most 6.5 uVrms | 7.05 uVrms, **missed** | 6.82 uVrms, **missed** | tt |
-| Output offset, 3 sigma over mismatch (stretch) | none | -8.9 to +6.1 mV | -6.9 to +4.7 mV | tt |
-| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 61.6 dB least | 64.6 dB least | tt |
+| Row | Limit | Extracted | Where |
+|---|---|---|---|
+| Midband gain at 1 kHz | 20.0 to 22.0 dB | 21.08 to 21.21 dB | every corner |
+| Upper -3 dB frequency into 2 pF | at least 10 kHz | 49.1 kHz | ss_cold |
+| Input-referred noise, 0.5 Hz to 10 kHz | at most 8 uVrms | 6.64 uVrms | tt |
+| THD, 20 mVpp at 1 kHz | at most -50 dBc | -51.3 dBc | ff_hot |
+| Loop phase margin | at least 55 deg | 57.6 deg | ff_hot, settle_n low, ADC open |
+| Reference settling 50 us after the ramp | within 2 % | 2.2e-3 % | ss_cold, both start-up cases |
+| Reference settling at ss, 1.08 V, 70 C | within 2 % | 1.3e-4 % | ss_cold at 1.08 V, 70 C |
+| Supply power | at most 12 uW | 10.13 uW | tt |
+| Transient gain of the whole channel | 20.0 to 22.0 dB | 21.08 to 21.21 dB | every corner |
+| Gain over 20 mismatch samples | 20.0 to 22.0 dB | 21.14 to 21.15 dB | tt |
+| Gain just after settle_n release | 20.0 to 22.0 dB | 21.01 dB | ff_hot |
+| Output excursion at the 20 mVpp peaks | at most 150 mV | 142.7 mV | ss_cold |
+| Drift of the settled mean in the thd bench | at most 1 mV/s | 4.3 mV/s, **missed** | tt (3.2 at ss_cold, 0.05 at ff_hot) |
+| Lowest output at the peaks | at least 0.32 V | 0.357 V | ss_cold |
+| Pair VDS | at least 120 mV | 161 mV | ff_hot |
+| Pair VDS at ff, 1.08 V, 70 C | at least 120 mV | 97 mV, **missed** | ff_hot at 1.08 V, 70 C |
+| Tail VDS | at least 100 mV | 225 mV | ss_cold |
+| Largest input shift | at most 250 mV | 119 mV | ss_cold |
+| Drop of xp and xm at ss_cold | at most 120 mV | 119 mV | ss_cold |
+| Lift of xp and xm at ff, 1.08 V, 70 C | at most 70 mV | 4.9 mV | ff_hot at 1.08 V, 70 C |
+| Model against transistors | within 0.3 dB | 0.018 dB | ss_cold |
+| Layout rules LU.b and wide-line spacing (own script) | no violation | 0 | drawn core |
+| Lower -3 dB frequency (stretch) | at most 1 Hz | 0.080 to 14.8 Hz, **missed** | ff_hot |
+| Lower -3 dB frequency at tt (stretch) | at most 0.5 Hz | 0.19 Hz | tt |
+| Lower -3 dB frequency at ff, 1.08 V, 70 C (stretch) | at most 1 Hz | 15.0 Hz, **missed** | ff_hot at 1.08 V, 70 C |
+| Noise (stretch) | at most 6.5 uVrms | 6.64 uVrms, **missed** | tt |
+| Output offset, 3 sigma over mismatch (stretch) | none | -19.4 to +12.2 mV | tt |
+| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 71.3 dB least | tt |
 
-The open-loop gain of the drawn OTA into the channel's load is 47.9 dB at 1 kHz at its worst
-corner, against at least 45.4 dB (`signoff run signoff/ota.toml`, ff_hot), with zero DRC
+The input node's current, read by the dc bench, is 0.25 pA at ss_cold, 0.19 pA at tt and
+1.2 pA at ff_hot (14.4 pA in revision 2), and 3.4 pA at ff, 1.08 V, 70 C, where the cascode
+is out of the way.
+
+The open-loop gain of the drawn OTA into the channel's load is 46.3 dB at 1 kHz at its worst
+corner, against at least 45.4 dB (`signoff run signoff/ota.toml`, ss_cold), with zero DRC
 errors and an LVS match.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions
 and results with the source and run of each figure, the ADC interface (a track time of at
-most 15.7 us into the 2 pF, at ss_cold) and the behavioural model.
+most 16.3 us into the 2 pF, at ss_cold) and the behavioural model.
 
 ## Use
 
@@ -97,7 +105,7 @@ thread and match it against the schematic; `make pex` extracts it and runs every
 bench at tt with it. `make corners CORNER=ss_cold VDD=1.32 TEMP=70` runs every bench at one
 crossing, `make crossings` runs them once at every crossing the ranges allow (outside CI),
 and `make char` runs the device and block characterisation decks of bench/char at the three
-corners.
+corners and at ss and ff with 1.08 V and 70 C.
 
 `make model` takes the model's parameters from the blocks at tt (the model bench) and runs
 the real-number model, model/cusp_exg.sv on Icarus Verilog, on the 8 s ECG-like record of
