@@ -115,7 +115,9 @@ doc/ with doc/plots.py, which needs matplotlib (`pip install matplotlib`).
 
 The sign-off is the `signoff` command, which this project needs as a tool and does not
 contain. Only its last line SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN
-and every unmet row or unbuilt part stands in signoff/pending, which `make test` prints. The
+and every unmet row or unbuilt part stands in signoff/pending, which `make test` prints. A
+missed stretch row stands there under a key of the project's own (stretch_ROW), because signoff
+holds a channel:spec:ROW entry only while that row fails, and a stretch row gates nothing. The
 locked limits of the specification are in signoff/channel.limits.toml, an unedited copy.
 
 ## Documents
