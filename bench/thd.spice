@@ -54,7 +54,7 @@ xreplica8 replica_a8 replica_b8 vdd vdd replica_tune cusp_pseudo
 * moves with a time constant of seconds at ss_cold. The measured transient starts with
 * out at the predicted centre and the feedback chain's inner nodes at the replicas' mean
 * levels, and its drift shows how well that settled. The inner nodes rectify too and
-* settle over seconds, and the well behind its 2 pF over tens of milliseconds at
+* settle over seconds, and the well behind its 1 pF over tens of milliseconds at
 * ss_cold, so all three are started at the replicas' means.
 .ic v(out)={out_start} v(xdut.xm)={xm_start} v(xdut.xpseudo_m.n1)={inner1_start} v(xdut.xpseudo_m.n2)={inner2_start} v(xdut.xpseudo_m.well)={well_start}
 
