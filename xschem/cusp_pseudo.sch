@@ -36,7 +36,8 @@ C {lab_pin.sym} 580 200 0 0 {name=l22 sig_type=std_logic lab=b}
 C {lab_pin.sym} 620 170 0 0 {name=l23 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 620 200 0 0 {name=l24 sig_type=std_logic lab=well}
 T {Three stages: 120 Gohm at tt with vtune holding 25 pS a stage. At ss_cold vtune rails
-0.18 V below the node and each stage conducts 6.7 pS, so 0.05 pA drops the input by 22 mV;
+0.19 V below the node and each stage conducts about 7 pS, so the extracted pair's 0.25 pA
+drops the input by 119 mV;
 a fourth stage would add a third to the drop and take a third off the band edge at ff_hot.} -60 300 0 0 0.2 0.2 {}
 T {W 0.15u, L 0.3u: 106 pS at tt with the well on the node, so vtune 0.25 V above it
 holds 25 pS inside the 0.3 V range; longer stages would start below 25 pS at ss and 70 C.} -60 360 0 0 0.2 0.2 {}
