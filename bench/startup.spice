@@ -42,16 +42,17 @@ let ref_v = v(xdut.xref.nres)
 
 * TUNE AT RELEASE
 * vtune just before settle_n rises, against its value 2 ms later. The current into xp is
-* read 100 us after the release, once the settle switch's gate no longer draws on xp.
+* read 100 us after the release, once the settle switch's gate no longer draws on xp. A
+* failed measure keeps its start value, -1 V or 1 A, which the test below rejects.
 let vtune_release = -1
 let vtune_end = -1
-let node_after = -1
-let node_end = -1
+let node_after = 1
+let node_end = 1
 meas tran vtune_release find v(xdut.vtune) at=499u
 meas tran vtune_end find v(xdut.vtune) at=2.5m
 meas tran node_after find i(v.xdut.vmeter_p) at=600u
 meas tran node_end find i(v.xdut.vmeter_p) at=2.5m
-if (vtune_release > 0) & (vtune_end > 0)
+if (vtune_release > 0) & (vtune_end > 0) & (abs(node_after) < 0.5) & (abs(node_end) < 0.5)
   let vtune_error_mv = 1e3 * abs(vtune_release - vtune_end)
   let node_after_pa = 1e12 * node_after
   let node_end_pa = 1e12 * node_end
@@ -59,7 +60,7 @@ if (vtune_release > 0) & (vtune_end > 0)
   echo "node_after_pa = $&node_after_pa"
   echo "node_end_pa = $&node_end_pa"
 else
-  echo "vtune at release: measure failed"
+  echo "vtune or the input current at release: measure failed, no figure"
 end
 
 linearize

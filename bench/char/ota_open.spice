@@ -1,24 +1,21 @@
 cusp_ota open loop into the channel load
 .include corner.spice
 .include "../../netlist/cusp_ota.spice"
+.include "../../netlist/cusp_ref.spice"
 
 .param cm=0.50 level=0.50
 
 * SUPPLY AND BIAS
+* The channel's own reference biases the core, since the cascode's clamp and the tail
+* current both follow its current over the corners. The OTA has a supply of its own, so
+* its current is read apart from the reference's.
 vsupply vdd 0 {vdd}
-ireference mirror_gate 0 0.55u
-xreference mirror_gate mirror_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-xsource ibias mirror_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
-
-* CASCODE BIAS
-* A copy of the reference's vcasc stack: three NMOS diodes at 0.1 uA.
-icascode_bias 0 vcasc 0.1u
-xcascode_top vcasc vcasc cascode_upper 0 sg13_lv_nmos w=0.3u l=3.3u ng=1 m=1
-xcascode_middle cascode_upper cascode_upper cascode_lower 0 sg13_lv_nmos w=0.3u l=3.3u ng=1 m=1
-xcascode_bottom cascode_lower cascode_lower 0 0 sg13_lv_nmos w=0.3u l=3.3u ng=1 m=1
+vota vdd_ota 0 {vdd}
+vvcm vcm 0 0.50
+xref vdd 0 ibias vcasc vtune vcm cusp_ref
 
 * OTA AND LOAD
-xota vdd 0 plus minus out ibias vcasc cusp_ota
+xota vdd_ota 0 plus minus out ibias vcasc cusp_ota
 cload out 0 10p
 
 * INPUT
@@ -59,7 +56,7 @@ while i < 4
     reset
 
     op
-    let iota = -i(vsupply) * 1e6 - 0.55
+    let iota = -i(vota) * 1e6
     let vsd_source = v(vdd) - v(ibias)
     let out_dc = v(out)
     set iota_text = "$&iota"
