@@ -16,7 +16,7 @@ TEMP ?= 27
 
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/cusp_exg_probed.spice
 
-.PHONY: all setup netlist sim corners crossings char test unit signoff pending layout drc lvs pex model datasheet clean
+.PHONY: all setup netlist sim corners crossings char test unit signoff pending layout drc rules lvs pex model datasheet clean
 
 all: netlist
 
@@ -103,7 +103,7 @@ char: netlist
 
 # CHECKS
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -116,31 +116,49 @@ pending:
 
 # LAYOUT
 
-# The drawn core is cusp_ota with its bias mirror. DRC runs the kit's deck on one
-# thread; density is judged on the whole chip, not on a block.
+# Every block with a script in layout/ is drawn, and is signed off by signoff/NAME.toml
+# (cusp_caps by signoff/caps.toml). DRC runs the kit's deck on one thread; density is
+# judged on the whole chip, not on a block. Our rule script (LU.b and the wide-line
+# spacing) runs on every drawn block as well.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/cusp_*.py))
 
 layout:
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cusp_ota.py
+	@for block in $(DRAWN); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$block.py || exit 1; \
+	done
 
-drc: layout
-	@rm -rf build/layout/drc
-	@$(KLAYOUT_PYTHON) $(KLAYOUT_PATH)/tech/drc/run_drc.py --path=build/layout/cusp_ota.gds --topcell=cusp_ota \
-	  --run_dir=build/layout/drc --mp=1 --density_thr=1 --no_density > build/layout/drc.log 2>&1 \
-	  && grep -q 'DRC Check Passed' build/layout/drc.log \
-	  || { grep -E 'error\(s\)|Violated|Error' build/layout/drc.log | grep -v ' 0 error'; echo "drc: see build/layout/drc"; exit 1; }
-	@echo "drc: cusp_ota has no violation"
+drc: layout rules
+	@for block in $(DRAWN); do \
+	  rm -rf build/layout/drc_$$block; \
+	  $(KLAYOUT_PYTHON) $(KLAYOUT_PATH)/tech/drc/run_drc.py --path=build/layout/$$block.gds --topcell=$$block \
+	    --run_dir=build/layout/drc_$$block --mp=1 --density_thr=1 --no_density > build/layout/drc_$$block.log 2>&1 \
+	    && grep -q 'DRC Check Passed' build/layout/drc_$$block.log \
+	    || { grep -E 'error\(s\)|Violated|Error' build/layout/drc_$$block.log | grep -v ' 0 error'; \
+	         echo "drc: see build/layout/drc_$$block"; exit 1; }; \
+	  echo "drc: $$block has no violation of the kit's deck"; \
+	done
 
-lvs: build/netlist/cusp_ota.spice layout
-	signoff extract signoff/ota.toml cusp_ota
-	@echo "lvs: cusp_ota matches build/netlist/cusp_ota.spice"
+rules: layout
+	@for block in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) layout/ihp_rules.py build/layout/$$block.gds $$block > build/layout/rules_$$block.log \
+	    || { cat build/layout/rules_$$block.log; echo "rules: the rule script failed on $$block"; exit 1; }; \
+	  grep -qx 'rule_violations = 0' build/layout/rules_$$block.log \
+	    || { grep -v ' = 0$$' build/layout/rules_$$block.log; echo "rules: $$block breaks our rules"; exit 1; }; \
+	  echo "rules: $$block has no violation of our rule script"; \
+	done
 
-# The channel loads the extracted core wherever signoff/channel.toml gives cusp_ota its
-# layout, so pex extracts it and runs every channel bench at tt on it.
-pex: netlist layout
-	signoff extract signoff/ota.toml cusp_ota
+lvs: netlist layout
+	@for block in $(DRAWN); do \
+	  signoff extract signoff/$${block#cusp_}.toml $$block || exit 1; \
+	  echo "lvs: $$block matches build/netlist/$$block.spice"; \
+	done
+
+# The channel loads an extracted block wherever signoff/channel.toml gives it its layout,
+# so pex extracts every drawn block and runs every channel bench at tt on them.
+pex: lvs
 	@$(MAKE) --no-print-directory sim
 
 # MODEL
@@ -172,7 +190,7 @@ datasheet: model
 	  || status=$$?; \
 	$(PYTHON) doc/plots.py --runs build/datasheet/spec --noise-runs build/datasheet_noise/spec --model build/model \
 	  --record $(MODEL_RECORD) --out doc || exit 1; \
-	cp build/layout/cusp_ota.png doc/cusp_ota_layout.png || exit 1; \
+	for block in $(DRAWN); do cp build/layout/$$block.png doc/$${block}_layout.png || exit 1; done; \
 	if [ $$status != 0 ]; then echo "datasheet: plots drawn, but signoff sim reported a missed row or a failed run"; fi; \
 	exit $$status
 
