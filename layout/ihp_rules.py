@@ -103,19 +103,14 @@ def corners(region, dbu):
         for box in (polygon.bbox() for polygon in region.each())]
 
 
-def main(arguments):
-    if len(arguments) != 2:
-        fail("usage: ihp_rules.py LAYOUT.gds TOPCELL")
-    numbers = layer_map()
-    layout, top = load(*arguments)
+def check(numbers, path, top_name):
+    layout, top = load(path, top_name)
     dbu = layout.dbu
 
     def units(value):
         return round(value / dbu)
 
     shapes = {name: db.Region(top.begin_shapes_rec(layout.layer(*numbers[name]))) for name in LAYERS}
-
-    # CHECKS
     results = [("LU.b", latchup(shapes, db.Region(top.bbox()), units(LATCHUP_REACH)))]
     for rule, layer, width, run, space in SPACING_RULES:
         metal = shapes[f"{layer}.drawing"]
@@ -124,16 +119,27 @@ def main(arguments):
         wide_source = metal - shapes["IND.drawing"] if rule == "TM2.bR" else metal
         markers = wide_space(metal, wide_source, units(width), units(run), units(space))
         results.append((rule, markers))
+    return [(rule, markers.count(), corners(markers, dbu)) for rule, markers in results]
+
+
+def main(arguments):
+    if not arguments or len(arguments) % 2:
+        fail("usage: ihp_rules.py LAYOUT.gds TOPCELL [LAYOUT.gds TOPCELL ...]")
+    numbers = layer_map()
+    blocks = list(zip(arguments[0::2], arguments[1::2]))
+
+    # CHECKS
+    totals = {}
+    for path, top_name in blocks:
+        for rule, count, places in check(numbers, path, top_name):
+            for place in places:
+                print(f"{rule} violation in {top_name} at {place} um")
+            totals[rule] = totals.get(rule, 0) + count
 
     # REPORT
-    total = 0
-    for rule, markers in results:
-        for place in corners(markers, dbu):
-            print(f"{rule} violation at {place} um")
-        name = rule.lower().replace(".", "_")
-        print(f"{name}_violations = {markers.count()}")
-        total += markers.count()
-    print(f"rule_violations = {total}")
+    for rule, count in totals.items():
+        print(f"{rule.lower().replace('.', '_')}_violations = {count}")
+    print(f"rule_violations = {sum(totals.values())}")
 
 
 if __name__ == "__main__":

@@ -106,7 +106,7 @@ def test_latchup_reach_along_an_axis(tmp_path, side, reach, expected):
 def test_latchup_marks_the_far_part_of_a_long_area(tmp_path):
     found, output = check(tmp_path, tie(0, 0, 1, 10) + [("Activ", 2, 0, 30, 10)])
     assert found == {"lu_b": 1}
-    assert "LU.b violation at (21.000, 0.000) to (30.000, 10.000) um" in output
+    assert "LU.b violation in top at (21.000, 0.000) to (30.000, 10.000) um" in output
 
 
 @pytest.mark.parametrize("offset, expected", [(14.13, {}), (14.15, {"lu_b": 1})])
@@ -214,6 +214,38 @@ def test_topmetal2_inside_inductor(tmp_path):
 def test_total_adds_every_rule(tmp_path):
     boxes = pair("Metal1", 0.31, 0.16, 0.21) + [("Activ", 40, 0, 42, 2)] + top_pair(5.01, 4.99, 50.01)
     assert check(tmp_path, boxes)[0] == {"m1_e": 1, "lu_b": 1, "tm2_br": 1}
+
+
+# SEVERAL BLOCKS
+
+def test_blocks_add_up(tmp_path):
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    clean = build(tmp_path / "one", tie(0, 0, 1, 1))
+    broken = build(tmp_path / "two", pair("Metal1", 0.31, 0.16, 0.21) + [("Activ", 40, 0, 42, 2)])
+    for order in ([clean, "top", broken, "top"], [broken, "top", clean, "top"]):
+        result = subprocess.run([python_exe(), SCRIPT] + [str(item) for item in order], capture_output=True,
+                                text=True, timeout=120)
+        assert result.returncode == 0, result.stderr
+        assert "rule_violations = 2" in result.stdout.splitlines()
+        assert "m1_e_violations = 1" in result.stdout.splitlines()
+        assert "lu_b_violations = 1" in result.stdout.splitlines()
+
+
+def test_missing_second_block(tmp_path):
+    path = build(tmp_path, tie(0, 0, 1, 1))
+    result = subprocess.run([python_exe(), SCRIPT, str(path), "top", str(tmp_path / "absent.gds"), "top"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "_violations" not in result.stdout
+
+
+def test_odd_arguments(tmp_path):
+    path = build(tmp_path, tie(0, 0, 1, 1))
+    result = subprocess.run([python_exe(), SCRIPT, str(path), "top", str(path)], capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode != 0
+    assert "_violations" not in result.stdout
 
 
 # BAD INPUT
