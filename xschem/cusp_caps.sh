@@ -12,14 +12,6 @@ cap() {
   label=$((label + 2))
 }
 
-wire_load() {
-  # name x y net value
-  echo "C {sg13g2_pr/cap_cpara.sym} $2 $3 0 0 {name=$1 model=cparasitic C=$5 spiceprefix=X}"
-  echo "C {lab_pin.sym} $2 $(($3 - 30)) 0 0 {name=l$label sig_type=std_logic lab=$4}"
-  echo "C {lab_pin.sym} $2 $(($3 + 30)) 0 0 {name=l$((label + 1)) sig_type=std_logic lab=vss}"
-  label=$((label + 2))
-}
-
 {
 cat <<'EOF'
 v {xschem version=3.4.7 file_version=1.2}
@@ -50,22 +42,18 @@ cap C49 0 480 xp vcm
 cap C50 60 480 xp vcm
 cap C51 120 480 xm out
 cap C52 180 480 xm out
-unit="model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X"
-cap C53 300 480 out vss
-echo "T {Co 10 pF, W = L 81.6u: 60 degrees at ff_hot with the ADC open} 260 530 0 0 0.2 0.2 {}"
 
 cat <<'EOF'
-T {ESTIMATED PARASITICS} 320 390 0 0 0.4 0.4 {}
-T {Bottom plate on Metal5, 48.26 um square with the 0.6 um enclosure:
-2329 um2 at 7.1 aF/um2 and 193 um at 27.5 aF/um to substrate, 22 fF a unit.
-Wire on xp and xm 50 fF across the 26-unit half array.} 320 420 0 0 0.2 0.2 {}
+T {Co three units: 9.99 pF at tt, near the 10 pF that the loop's phase margin was set with.
+One cmim of 10 pF would break MIM.g (5625 um2 at most a device).} 260 530 0 0 0.2 0.2 {}
 EOF
-wire_load C54 340 540 inp 528f
-wire_load C55 400 540 inn 528f
-wire_load C56 460 540 vcm 44f
-wire_load C57 520 540 out 44f
-wire_load C58 580 540 xp 50f
-wire_load C59 640 540 xm 50f
+cap C53 300 480 out vss
+cap C54 360 480 out vss
+cap C55 420 480 out vss
+
+cat <<'EOF'
+T {The drawn array's ring of dummy units has both plates on vss, so LVS drops it.} -40 620 0 0 0.2 0.2 {}
+EOF
 
 cat <<'EOF'
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=inp}
