@@ -4,8 +4,11 @@ import sys
 import pya
 
 # UNIT CELL
+# The ring's dummies are narrow strips, because full units there would put 201,500 um2 of
+# MIM in the block, over the 174,800 um2 of MIM.gR. At 10.6 um the PCell keeps their top
+# plate 0.26 um inside the MIM, near the 0.22 um of the units.
 UNIT = 47.06   # MIM side of every unit (um), 3.33 pF
-DUMMY = 10.6   # ring dummies; at 10.6 um the PCell keeps the top plate 0.26 um inside the MIM
+DUMMY = 10.6
 COLUMN_GAP = 4.0
 ROW_GAP = 5.0  # room for a TopMetal1 track at TM1.b from the top plates on either side
 GRID = 0.005
