@@ -48,10 +48,33 @@ C {lab_pin.sym} 280 250 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 280 0 0 {name=l19 sig_type=std_logic lab=nres}
 C {lab_pin.sym} 320 250 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {8 times M1: ln 8} 340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 320 400 0 0 {name=R1 w=1e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 320 370 0 0 {name=l21 sig_type=std_logic lab=nres}
-C {lab_pin.sym} 320 430 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {l 30u, 3 bends: 0.4 uA at tt} 180 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -20 400 0 0 {name=R1A w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -20 370 0 0 {name=l2000 sig_type=std_logic lab=nres}
+C {lab_pin.sym} -20 430 0 0 {name=l2001 sig_type=std_logic lab=nres1}
+C {sg13g2_pr/rhigh.sym} 40 400 0 0 {name=R1B w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 370 0 0 {name=l2002 sig_type=std_logic lab=nres1}
+C {lab_pin.sym} 40 430 0 0 {name=l2003 sig_type=std_logic lab=nres2}
+C {sg13g2_pr/rhigh.sym} 100 400 0 0 {name=R1C w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 370 0 0 {name=l2004 sig_type=std_logic lab=nres2}
+C {lab_pin.sym} 100 430 0 0 {name=l2005 sig_type=std_logic lab=nres3}
+C {sg13g2_pr/rhigh.sym} 160 400 0 0 {name=R1D w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 370 0 0 {name=l2006 sig_type=std_logic lab=nres3}
+C {lab_pin.sym} 160 430 0 0 {name=l2007 sig_type=std_logic lab=nres4}
+C {sg13g2_pr/rhigh.sym} 220 400 0 0 {name=R1E w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 370 0 0 {name=l2008 sig_type=std_logic lab=nres4}
+C {lab_pin.sym} 220 430 0 0 {name=l2009 sig_type=std_logic lab=nres5}
+C {sg13g2_pr/rhigh.sym} 280 400 0 0 {name=R1F w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 370 0 0 {name=l2010 sig_type=std_logic lab=nres5}
+C {lab_pin.sym} 280 430 0 0 {name=l2011 sig_type=std_logic lab=nres6}
+C {sg13g2_pr/rhigh.sym} 340 400 0 0 {name=R1G w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 370 0 0 {name=l2012 sig_type=std_logic lab=nres6}
+C {lab_pin.sym} 340 430 0 0 {name=l2013 sig_type=std_logic lab=nres7}
+C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R1H w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 370 0 0 {name=l2014 sig_type=std_logic lab=nres7}
+C {lab_pin.sym} 400 430 0 0 {name=l2015 sig_type=std_logic lab=vss}
+T {R1: eight straight units of 15.36u in series, 182.9 kohm as the former 30u with three bends,
+so 0.4 uA at tt. Straight units joined by metal match the drawn resistor exactly; a dummy unit
+at each end of the array is tied to vss and dropped by LVS.} -20 460 0 0 0.2 0.2 {}
 
 T {START-UP} 560 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MD1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -104,20 +127,6 @@ drains only at fast and hot, with 0.13 V on the pair. The reference
 current rises 1.8 times at ff_hot, so short diodes keep vcasc near
 their threshold voltages instead of their overdrive.} 1240 600 0 0 0.2 0.2 {}
 
-T {WIRE LOADS} -20 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l87 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 0 630 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l89 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 200 630 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l91 sig_type=std_logic lab=nres}
-C {lab_pin.sym} 400 630 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l93 sig_type=std_logic lab=nstart}
-C {lab_pin.sym} 600 630 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {estimated wire loads} 640 590 0 0 0.2 0.2 {}
 
 T {TUNE GENERATOR} 1700 -120 0 0 0.3 0.3 {}
 T {Holds a replica of one pseudo-resistor device, 32 fingers in parallel, at a current from the

@@ -1,0 +1,489 @@
+import os
+import sys
+
+import pya
+
+# DEVICES
+# Kind, total width and length (um), fingers, then drain, gate, source and body, as in the
+# schematic. Devices listed in UNITS are drawn as that many equal parts, which LVS merges.
+DEVICES = {
+    "M1": ("nmos", 8.0, 4.0, 2, "nbias", "nbias", "vss", "vss"),
+    "M2": ("nmos", 64.0, 4.0, 16, "pbias", "nbias", "nres", "vss"),
+    "M3": ("pmos", 8.0, 8.0, 8, "nbias", "pbias", "vdd", "vdd"),
+    "M4": ("pmos", 8.0, 8.0, 8, "pbias", "pbias", "vdd", "vdd"),
+    "M5": ("pmos", 11.0, 8.0, 11, "ibias", "pbias", "vdd", "vdd"),
+    "M6": ("pmos", 2.0, 8.0, 2, "vcasc", "pbias", "vdd", "vdd"),
+    "MC1": ("nmos", 0.3, 3.3, 1, "vcasc", "vcasc", "cmid1", "vss"),
+    "MC2": ("nmos", 0.3, 3.3, 1, "cmid1", "cmid1", "cmid2", "vss"),
+    "MC3": ("nmos", 0.3, 3.3, 1, "cmid2", "cmid2", "vss", "vss"),
+    "MD1": ("nmos", 4.0, 4.0, 1, "nstart", "nbias", "vss", "vss"),
+    "MI1": ("nmos", 1.0, 1.0, 1, "pbias", "nstart", "nbias", "vss"),
+    "MU1": ("pmos", 0.15, 140.0, 1, "nstart", "nbias", "vdd", "vdd"),
+    "MT1": ("pmos", 0.3, 8.0, 1, "tune_bias", "pbias", "vdd", "vdd"),
+    "MT2": ("nmos", 16.0, 1.0, 16, "tune_bias", "tune_bias", "vss", "vss"),
+    "MT4": ("nmos", 0.3, 60.0, 1, "replica", "tune_bias", "vss", "vss"),
+    "MRB": ("pmos", 4.8, 10.0, 32, "replica", "grep", "vcm", "vcm"),
+    "MFR": ("nmos", 0.6, 12.0, 4, "vfollow", "vcm", "grep", "grep"),
+    "MKR": ("nmos", 0.6, 12.0, 4, "grep", "vtune", "vss", "vss"),
+    "MLK": ("pmos", 0.6, 0.3, 1, "replica", "vcm", "vcm", "vcm"),
+    "MST": ("pmos", 0.3, 20.0, 1, "servo_tail", "pbias", "vdd", "vdd"),
+    "MS1": ("pmos", 2.0, 1.0, 1, "vtune", "replica", "servo_tail", "servo_tail"),
+    "MS2": ("pmos", 16.0, 1.0, 8, "servo_mirror", "vcm", "servo_tail", "servo_tail"),
+    "MS3": ("nmos", 1.0, 4.0, 1, "servo_mirror", "servo_mirror", "vss", "vss"),
+    "MS4": ("nmos", 1.0, 4.0, 1, "vtune", "servo_mirror", "vss", "vss"),
+    "MV1": ("pmos", 4.0, 8.0, 4, "vfollow", "pbias", "vdd", "vdd"),
+    "MV2": ("pmos", 8.0, 1.0, 2, "vss", "vcm", "vfollow", "vfollow"),
+    "DN": ("nmos", 4.0, 4.0, 1, "vss", "vss", "vss", "vss"),  # dummy, as one M1 unit
+}
+UNITS = {"M1": 2, "M2": 8}
+
+# RESISTOR
+# R1 as eight straight rhigh units in series (R), with a dummy unit (RD) at each end.
+R_WIDTH = 1.0
+R_LENGTH = 15.36
+R_UNITS = 8
+R_ENDS = ("nres", "vss")
+
+# ROWS
+# Bottom to top. Each group shares one tap bar: a substrate tie, an n-well on its body net,
+# or an isolated p-well (iso) on its body net inside an n-well ring on the ring net.
+# The 1:8 pair is centred on the row's axis with M1 at mirrored places. Every gate is
+# vertical, as in the stages of cusp_pseudo, and MRB is one 32-finger device.
+ROWS = [
+    [("nmos", "vss", ["DN", "M2", "M2", "M1", "M2", "M2", "M2", "M2", "M1", "M2", "M2", "DN",
+                      "MD1", "MI1", "MC1", "MC2", "MC3", "MT2", "MS3", "MS4"])],
+    [("nmos", "vss", ["MT4", "MKR", "RD"] + ["R"] * R_UNITS + ["RD"]),
+     ("iso", "grep", ["MFR"])],
+    [("pmos", "vcm", ["MLK", "MRB"])],
+    [("pmos", "vdd", ["MU1", "MT1", "MST", "M6", "MV1"]),
+     ("pmos", "servo_tail", ["MS1", "MS2"]),
+     ("pmos", "vfollow", ["MV2"])],
+    [("pmos", "vdd", ["M4", "M3", "M5"])],
+]
+RING_NET = "vfollow"  # n-well ring and nBuLay of the isolated p-well, above grep at every corner
+
+# PORTS AND PROBED NETS
+PORTS = ["vdd", "vss", "ibias", "vcasc", "vtune", "vfollow", "vcm"]
+INNER = ["nres", "nbias", "pbias"]
+
+# RULES AND PITCHES (um)
+GAP = 0.6          # Activ to Activ in a group
+GAP_RES = 1.0      # rhigh to rhigh
+GAP_MIXED = 2.0    # rhigh to MOS
+GROUP_GAP = 4.0    # between the wells, rings and bars of neighbouring groups
+TIE = 1.0          # tap width, 1 um for NBL.a
+RING = 1.6         # n-well ring width of the isolated p-well
+PITCH = 0.9        # track and trunk pitch
+TRACK = 0.36       # Metal3 track width
+STUB = 0.3         # Metal2 stub and trunk width
+CUT = 0.2          # contact spacing on taps
+GRID = 0.005
+
+OUTPUT = "build/layout/cusp_ref.gds"
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("cusp_ref")
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0),
+    "nbulay": (32, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "metal3.pin": (30, 2),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+# KLayout ends with status 0 on SystemExit("text"), so errors leave through sys.exit(1).
+def fail(message):
+    sys.stderr.write("cusp_ref: %s\n" % message)
+    sys.exit(1)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
+                                            snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contacts(x0, y0, x1, y1):
+    along_x = x1 - x0 >= y1 - y0
+    length = (x1 - x0) if along_x else (y1 - y0)
+    count = int((length - 0.4 + CUT) / (0.16 + CUT))
+    start = snap((length - count * (0.16 + CUT) + CUT) / 2)
+    for index in range(count):
+        offset = start + index * (0.16 + CUT)
+        if along_x:
+            middle = snap((y0 + y1) / 2)
+            box("cont", x0 + offset, middle - 0.08, x0 + offset + 0.16, middle + 0.08)
+        else:
+            middle = snap((x0 + x1) / 2)
+            box("cont", middle - 0.08, y0 + offset, middle + 0.08, y0 + offset + 0.16)
+
+
+def tap(kind, x0, y0, x1, y1):
+    box("activ", x0, y0, x1, y1)
+    box("metal1", x0, y0, x1, y1)
+    if kind == "p":
+        box("psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    contacts(x0, y0, x1, y1)
+
+
+# DEVICE CELLS
+# IHP's PCells are created one at a time, with string parameters.
+cells = {}
+
+
+def merged_boxes(cell, name):
+    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
+    return sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.each()), key=lambda b: b.left)
+
+
+def mos_cell(kind, width, length, fingers):
+    key = (kind, width, length, fingers)
+    if key not in cells:
+        cell = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % width, "l": "%gu" % length, "ng": "%d" % fingers})
+        strips, gates = merged_boxes(cell, "metal1"), merged_boxes(cell, "gatpoly")
+        if len(strips) != fingers + 1 or len(gates) != fingers:
+            fail("the %s PCell gave %d strips and %d gates for ng=%d" % (kind, len(strips), len(gates), fingers))
+        active = pya.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(layout.dbu)
+        cells[key] = (cell, strips, gates, active)
+    return cells[key]
+
+
+def resistor_cell():
+    if "rhigh" not in cells:
+        cell = layout.create_cell("rhigh", "SG13_dev", {"w": "%gu" % R_WIDTH, "l": "%gu" % R_LENGTH, "b": "0"})
+        pads = sorted(merged_boxes(cell, "metal1"), key=lambda b: b.bottom)
+        if len(pads) != 2:
+            fail("the rhigh PCell gave %d pads" % len(pads))
+        cells["rhigh"] = (cell, pads, [], pya.DBox(0, 0, R_WIDTH, R_LENGTH))
+    return cells["rhigh"]
+
+
+def slot_cell(slot):
+    if slot in ("R", "RD"):
+        return resistor_cell()
+    kind, width, length, fingers = DEVICES[slot][:4]
+    parts = UNITS.get(slot, 1)
+    if fingers % parts:
+        fail("%s has %d fingers, which %d units cannot share" % (slot, fingers, parts))
+    return mos_cell(kind, width / parts, length, fingers // parts)
+
+
+drawn = {}
+for row in ROWS:
+    for _, _, slots in row:
+        for slot in slots:
+            drawn[slot] = drawn.get(slot, 0) + 1
+for name in DEVICES:
+    expected = 0 if name == "DN" else UNITS.get(name, 1)
+    if name != "DN" and drawn.get(name, 0) != expected:
+        fail("%s is drawn %d times, not %d" % (name, drawn.get(name, 0), expected))
+if drawn.get("R", 0) != R_UNITS:
+    fail("R1 has %d units drawn, not %d" % (drawn.get("R", 0), R_UNITS))
+
+
+# ROW PLAN
+# Each row is planned with its active bottom at y = 0 and moved into place afterwards.
+# A pin is (net, x, y, direction): a via1 (or a via stack) at x, y, from which a Metal2
+# stub runs up (+1) into the channel above the row or down (-1) into the one below.
+def gap(left, right):
+    resistors = (left in ("R", "RD"), right in ("R", "RD"))
+    if all(resistors):
+        return GAP_RES
+    return GAP_MIXED if any(resistors) else GAP
+
+
+class Row:
+    def __init__(self):
+        self.shapes = []
+        self.instances = []
+        self.pins = []
+        self.texts = []
+        self.bottom = 0.0
+        self.top = 0.0
+        self.right = 0.0
+
+    def box(self, name, x0, y0, x1, y1):
+        self.shapes.append((name, x0, y0, x1, y1))
+        self.bottom = min(self.bottom, y0, y1)
+        self.top = max(self.top, y0, y1)
+
+    def tap(self, kind, x0, y0, x1, y1):
+        self.shapes.append(("tap-" + kind, x0, y0, x1, y1))
+        self.bottom = min(self.bottom, y0)
+
+
+def gate_head(row, x, edge, length, net):
+    # Short gates widen only past their end cap, away from the diffusion.
+    shift = 0.1 if length < 0.4 else 0.0
+    row.box("gatpoly", x - 0.2, edge - shift, x + 0.2, edge - shift - 0.52)
+    row.box("cont", x - 0.08, edge - shift - 0.28, x + 0.08, edge - shift - 0.44)
+    row.box("metal1", x - 0.155, edge - shift - 0.205, x + 0.155, edge - shift - 0.805)
+    row.box("via1", x - 0.095, edge - shift - 0.555, x + 0.095, edge - shift - 0.745)
+    row.pins.append((net, x, edge - shift - 0.65, -1))
+
+
+def strip_pad(row, strip, net):
+    x = strip.center().x
+    row.box("metal1", x - 0.08, strip.top - 0.1, x + 0.08, strip.top + 0.9)
+    row.box("metal1", x - 0.155, strip.top + 0.9, x + 0.155, strip.top + 1.4)
+    row.box("via1", x - 0.095, strip.top + 1.055, x + 0.095, strip.top + 1.245)
+    row.pins.append((net, x, strip.top + 1.15, 1))
+
+
+def resistor_pad(row, pad, net, direction):
+    x = pad.center().x
+    y = pad.top + 0.15 if direction > 0 else pad.bottom - 0.15
+    row.box("metal1", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    row.box("metal1", pad.left, pad.bottom, pad.right, pad.top)
+    row.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    row.pins.append((net, x, y, direction))
+
+
+def plan_group(row, kind, body, slots, x):
+    """Place one group from x; return its right-hand extent."""
+    tap_bottom, tap_top = -2.4, -1.4
+    left_edge = x
+    x += 1.5 + (1.0 if kind == "iso" else 0.0) + (RING + 0.4 if kind == "iso" else 0.0)
+    first = x
+    chain = []
+    top_active = 0.0
+    previous = None
+    for slot in slots:
+        if previous is not None:
+            x += gap(previous, slot)
+        cell, strips, gates, active = slot_cell(slot)
+        offset = pya.DTrans(snap(x - active.left), snap(-active.bottom))
+        row.instances.append((cell, offset))
+        strips = [strip.transformed(offset) for strip in strips]
+        gates = [gate.transformed(offset) for gate in gates]
+        active = active.transformed(offset)
+        top_active = max(top_active, active.top)
+        row.top = max(row.top, active.top + 1.4)
+        if slot in ("R", "RD"):
+            bottom_pad, top_pad = strips
+            if slot == "RD":
+                resistor_pad(row, top_pad, "vss", 1)
+                row.box("metal1", bottom_pad.left, tap_top, bottom_pad.right, bottom_pad.top)
+            else:
+                chain.append((bottom_pad, top_pad))
+        else:
+            drain, gate_net, source, device_body = DEVICES[slot][4:]
+            if device_body != body:
+                fail("%s has its body on %s, in a group on %s" % (slot, device_body, body))
+            length = DEVICES[slot][2]
+            for gate in gates:
+                gate_head(row, gate.center().x, active.bottom, length, gate_net)
+            for index, strip in enumerate(strips):
+                strip_pad(row, strip, source if index % 2 == 0 else drain)
+        x = active.right
+        previous = slot
+    last = x
+
+    # Series units alternate their joins between the bottom and top pads, so both ends of
+    # an even chain are at the top.
+    if chain:
+        for index in range(len(chain) - 1):
+            side = 0 if index % 2 == 0 else 1
+            here, there = chain[index][side], chain[index + 1][side]
+            row.box("metal1", here.left, here.bottom, there.right, here.top)
+        resistor_pad(row, chain[0][1], R_ENDS[0], 1)
+        resistor_pad(row, chain[-1][1 if len(chain) % 2 == 0 else 0], R_ENDS[1], 1 if len(chain) % 2 == 0 else -1)
+
+    tap_left, tap_right = first - 1.5, last + 0.7
+    row.tap("n" if kind == "pmos" else "p", tap_left, tap_bottom, tap_right, tap_top)
+    row.box("via1", tap_left + 0.405, -1.995, tap_left + 0.595, -1.805)
+    row.pins.append((body, tap_left + 0.5, -1.9, -1))
+    right_edge = tap_right
+
+    # One pSD box over the group, so that neighbours of unequal height leave no pSD notch.
+    if kind == "pmos":
+        row.box("nwell", tap_left - 0.4, tap_bottom - 0.4, tap_right + 0.4, top_active + 0.31)
+        row.box("psd", first - 0.18, -0.3, last + 0.18, top_active + 0.3)
+        right_edge = tap_right + 0.4
+    if kind == "iso":
+        inner = (tap_left - 1.0, tap_bottom - 1.0, tap_right + 1.0, top_active + 1.6)
+        outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
+        row.box("nwell", outer[0], outer[1], outer[2], inner[1])
+        row.box("nwell", outer[0], inner[3], outer[2], outer[3])
+        row.box("nwell", outer[0], inner[1], inner[0], inner[3])
+        row.box("nwell", inner[2], inner[1], outer[2], inner[3])
+        edge = 0.3
+        row.tap("n", outer[0] + edge, outer[1] + edge, outer[2] - edge, outer[1] + edge + TIE)
+        row.tap("n", outer[0] + edge, outer[3] - edge - TIE, outer[2] - edge, outer[3] - edge)
+        row.tap("n", outer[0] + edge, outer[1] + edge + TIE, outer[0] + edge + TIE, outer[3] - edge - TIE)
+        row.tap("n", outer[2] - edge - TIE, outer[1] + edge + TIE, outer[2] - edge, outer[3] - edge - TIE)
+        row.box("nbulay", outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
+        ring_x, ring_y = outer[0] + edge + TIE / 2, outer[1] + edge + TIE / 2
+        row.box("via1", ring_x - 0.095, ring_y - 0.095, ring_x + 0.095, ring_y + 0.095)
+        row.pins.append((RING_NET, ring_x, ring_y, -1))
+        right_edge = outer[2]
+        if left_edge > outer[0] + 1e-6:
+            fail("the ring of the %s group overlaps its neighbour" % body)
+    return right_edge
+
+
+rows = []
+for groups in ROWS:
+    row = Row()
+    x = 0.0
+    for index, (kind, body, slots) in enumerate(groups):
+        if index:
+            x += GROUP_GAP
+        x = plan_group(row, kind, body, slots, x)
+    row.right = x
+    rows.append(row)
+
+# CHANNELS
+# Channel k lies under row k. Its lower tracks take the pins that rise from the row below,
+# its upper tracks those that come down from the row above, so stubs from the two sides
+# never meet. The last channel also takes the capacitor's pins from above.
+CAP_PINS = [("vtune", 10.0), ("vss", 30.0)]
+CAP_SIZE = 58.0
+
+channels = []
+for index in range(len(rows) + 1):
+    lower = [] if index == 0 else rows[index - 1].pins
+    upper = rows[index].pins if index < len(rows) else [(net, 0, 0, -1) for net, _ in CAP_PINS]
+    below = sorted({net for net, _, _, direction in lower if direction > 0})
+    above = sorted({net for net, _, _, direction in upper if direction < 0})
+    channels.append((below, above))
+
+y = 0.0
+track_y = []
+row_y = []
+for index, (below, above) in enumerate(channels):
+    y += 0.5
+    tracks = {}
+    for net in below:
+        tracks[("below", net)] = snap(y + PITCH / 2)
+        y += PITCH
+    if below and above:
+        y += 0.6
+    for net in above:
+        tracks[("above", net)] = snap(y + PITCH / 2)
+        y += PITCH
+    y += 0.5
+    track_y.append(tracks)
+    if index < len(rows):
+        row_y.append(snap(y - rows[index].bottom))
+        y = row_y[-1] + rows[index].top
+top_channel = y
+
+# DRAWING THE ROWS
+stubs = []
+for row, base in zip(rows, row_y):
+    for cell, offset in row.instances:
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, base) * offset))
+    for name, x0, y0, x1, y1 in row.shapes:
+        if name.startswith("tap-"):
+            tap(name[4:], x0, y0 + base, x1, y1 + base)
+        else:
+            box(name, x0, y0 + base, x1, y1 + base)
+for index, (row, base) in enumerate(zip(rows, row_y)):
+    for net, x, y, direction in row.pins:
+        channel = index + 1 if direction > 0 else index
+        section = "below" if direction > 0 else "above"
+        stubs.append((channel, section, net, x, y + base, direction))
+
+# CAPACITOR
+# CT1 sits above the last channel. Its top plate leaves on TopMetal1 to a Metal5 island,
+# its bottom plate on a Metal5 tab; both go down to Metal2 on stacked vias.
+width = max(row.right for row in rows)
+cap_x, cap_y = snap(width - CAP_SIZE - 1.0), snap(top_channel + 6.5)
+cap = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % CAP_SIZE, "l": "%gu" % CAP_SIZE})
+top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(cap_x, cap_y)))
+for net, offset in CAP_PINS:
+    x, y = cap_x + offset, cap_y - 5.4
+    if net == "vtune":
+        box("topmetal1", x - 1.0, cap_y - 4.3, x + 1.0, cap_y + 1.0)
+        box("metal5", x - 1.3, cap_y - 6.0, x + 1.3, cap_y - 3.0)
+        square("topvia1", x, cap_y - 3.6, 0.42)
+    else:
+        box("metal5", x - 0.5, cap_y - 6.0, x + 0.5, cap_y - 0.3)
+    for via, metal in (("via4", "metal4"), ("via3", "metal3"), ("via2", None)):
+        square(via, x, y, 0.19)
+        if metal:
+            square(metal, x, y, 0.5)
+    stubs.append((len(rows), "above", net, x, y, -1))
+
+# STUBS, TRACKS AND TRUNKS
+reach = {}
+for channel, section, net, x, y, direction in stubs:
+    track = track_y[channel][(section, net)]
+    box("metal2", x - STUB / 2, y - direction * 0.145, x + STUB / 2, track + direction * 0.145)
+    square("via2", x, track, 0.19)
+    low, high = reach.get((channel, section, net), (x, x))
+    reach[(channel, section, net)] = (min(low, x), max(high, x))
+
+tracks_of = {}
+for (channel, section, net) in reach:
+    tracks_of.setdefault(net, []).append(track_y[channel][(section, net)])
+trunk_x = {}
+for index, net in enumerate(sorted(net for net, ys in tracks_of.items() if len(ys) > 1)):
+    trunk_x[net] = snap(-2.0 - index * PITCH)
+    ys = tracks_of[net]
+    box("metal2", trunk_x[net] - STUB / 2, min(ys) - 0.145, trunk_x[net] + STUB / 2, max(ys) + 0.145)
+    for y in ys:
+        square("via2", trunk_x[net], y, 0.19)
+
+for (channel, section, net), (low, high) in reach.items():
+    y = track_y[channel][(section, net)]
+    low = min(low, trunk_x.get(net, low))
+    box("metal3", low - 0.3, y - TRACK / 2, high + 0.3, y + TRACK / 2)
+    reach[(channel, section, net)] = (low, high)
+
+
+# PORTS
+# Each port is labelled at the left end of its lowest track. Inner nets are named for the
+# probes of the extracted netlist by text on the drawing layer, which makes no port.
+def lowest(net):
+    entries = [(track_y[channel][(section, name)], low) for (channel, section, name), (low, _) in reach.items() if name == net]
+    if not entries:
+        fail("net %s has no track" % net)
+    return min(entries)
+
+
+for net in PORTS:
+    y, low = lowest(net)
+    box("metal3.pin", low - 0.3, y - TRACK / 2, low + 0.3, y + TRACK / 2)
+    top.shapes(layer["metal3.pin"]).insert(pya.DText(net, pya.DTrans(snap(low), y)))
+for net in INNER:
+    y, low = lowest(net)
+    top.shapes(layer["metal3"]).insert(pya.DText(net, pya.DTrans(snap(low), y)))
+
+
+# LATCH-UP
+# The kit's LU.b passes an N+ area once any part of it is near a tie, so every part of
+# every N+ and P+ area is measured here against the 20 um of LU.a and LU.b.
+def region(name):
+    return pya.Region(top.begin_shapes_rec(layer[name])).merged()
+
+
+active, implant, well = region("activ"), region("psd"), region("nwell")
+limit = round(20.0 / layout.dbu)
+far_n = ((active - implant) - well) - ((active & implant) - well).sized(limit)
+far_p = ((active & implant) & well) - ((active - implant) & well).sized(limit)
+if not (far_n.is_empty() and far_p.is_empty()):
+    fail("%d N+ and %d P+ areas lie more than 20 um from a tie" % (far_n.count(), far_p.count()))
+
+# OUTPUT
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+bounds = top.dbbox()
+print("cusp_ref: %.2f um x %.2f um, written to %s" % (bounds.width(), bounds.height(), OUTPUT))
+
+view = pya.LayoutView()
+view.load_layout(OUTPUT, "sg13g2")
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(OUTPUT.replace(".gds", ".png"), 1600, int(1600 * bounds.height() / bounds.width()) + 40)
