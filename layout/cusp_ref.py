@@ -35,7 +35,7 @@ DEVICES = {
     "MV2": ("pmos", 8.0, 1.0, 2, "vss", "vcm", "vfollow", "vfollow"),
     "DN": ("nmos", 4.0, 4.0, 1, "vss", "vss", "vss", "vss"),  # dummy, as one M1 unit
 }
-UNITS = {"M1": 2, "M2": 8}
+UNITS = {"M1": 2, "M2": 8, "MRB": 2}
 
 # RESISTOR
 # R1 as eight straight rhigh units in series (R), with a dummy unit (RD) at each end.
@@ -47,20 +47,32 @@ R_ENDS = ("nres", "vss")
 # ROWS
 # Bottom to top. Each group shares one tap bar: a substrate tie, an n-well on its body net,
 # or an isolated p-well (iso) on its body net inside an n-well ring on the ring net.
-# The 1:8 pair is centred on the row's axis with M1 at mirrored places. Every gate is
-# vertical, as in the stages of cusp_pseudo, and MRB is one 32-finger device.
+# The 1:8 pair is a common-centroid group, M1 at mirrored places about its middle. Every
+# device is the kit's PCell unrotated (channel length along x), so the 32-finger replica MRB
+# lies as the stage devices of cusp_pseudo do and sees the same stress and implant tilt.
+# A group marked flip is drawn upside down, with its strips facing the channel below, and
+# align places its first device over the first of that name in a row below.
 ROWS = [
     [("nmos", "vss", ["DN", "M2", "M2", "M1", "M2", "M2", "M2", "M2", "M1", "M2", "M2", "DN",
-                      "MD1", "MI1", "MC1", "MC2", "MC3", "MT2", "MS3", "MS4"])],
-    [("nmos", "vss", ["MT4", "MKR", "RD"] + ["R"] * R_UNITS + ["RD"]),
-     ("iso", "grep", ["MFR"])],
-    [("pmos", "vcm", ["MLK", "MRB"])],
-    [("pmos", "vdd", ["MU1", "MT1", "MST", "M6", "MV1"]),
-     ("pmos", "servo_tail", ["MS1", "MS2"]),
-     ("pmos", "vfollow", ["MV2"])],
-    [("pmos", "vdd", ["M4", "M3", "M5"])],
+                      "MD1", "MI1", "MC1", "MC2", "MC3", "MT2"], {})],
+    [("nmos", "vss", ["RD"] + ["R"] * R_UNITS + ["RD", "MKR"], {}),
+     ("iso", "grep", ["MFR"], {})],
+    [("nmos", "vss", ["MT4"], {}),
+     ("pmos", "vcm", ["MLK", "MRB"], {})],
+    [("pmos", "vcm", ["MRB"], {"flip": True, "align": "MRB"}),
+     ("pmos", "servo_tail", ["MS1", "MS2"], {}),
+     ("nmos", "vss", ["MS3", "MS4"], {}),
+     ("pmos", "vfollow", ["MV2"], {})],
+    [("pmos", "vdd", ["MU1", "MT1", "MST", "M6", "MV1"], {})],
+    [("pmos", "vdd", ["M4", "M3", "M5"], {})],
 ]
 RING_NET = "vfollow"  # n-well ring and nBuLay of the isolated p-well, above grep at every corner
+
+# The replica node charges from the replica sink's fraction of a nanoampere, and wiring on it
+# slows the servo enough to ring through the settle_n release at ss_cold. The two halves of
+# MRB therefore face each other across one channel, with MT4 and MS1 at its ends, and the
+# node keeps to that channel with no trunk and a free track on each side.
+QUIET = ["replica"]
 
 # PORTS AND PROBED NETS
 PORTS = ["vdd", "vss", "ibias", "vcasc", "vtune", "vfollow", "vcm"]
@@ -179,7 +191,7 @@ def slot_cell(slot):
 
 drawn = {}
 for row in ROWS:
-    for _, _, slots in row:
+    for _, _, slots, _ in row:
         for slot in slots:
             drawn[slot] = drawn.get(slot, 0) + 1
 for name in DEVICES:
@@ -248,11 +260,19 @@ def resistor_pad(row, pad, net, direction):
     row.pins.append((net, x, y, direction))
 
 
-def plan_group(row, kind, body, slots, x):
+placed = {}
+
+
+def plan_group(row, kind, body, slots, x, options):
     """Place one group from x; return its right-hand extent."""
     tap_bottom, tap_top = -2.4, -1.4
+    margin = 1.5 + (1.0 + RING + 0.4 if kind == "iso" else 0.0)
+    if "align" in options:
+        if options["align"] not in placed or placed[options["align"]] - margin < x:
+            fail("the group of %s cannot be aligned" % options["align"])
+        x = placed[options["align"]] - margin
     left_edge = x
-    x += 1.5 + (1.0 if kind == "iso" else 0.0) + (RING + 0.4 if kind == "iso" else 0.0)
+    x += margin
     first = x
     chain = []
     top_active = 0.0
@@ -262,6 +282,7 @@ def plan_group(row, kind, body, slots, x):
             x += gap(previous, slot)
         cell, strips, gates, active = slot_cell(slot)
         offset = pya.DTrans(snap(x - active.left), snap(-active.bottom))
+        placed.setdefault(slot, x)
         row.instances.append((cell, offset))
         strips = [strip.transformed(offset) for strip in strips]
         gates = [gate.transformed(offset) for gate in gates]
@@ -331,21 +352,33 @@ def plan_group(row, kind, body, slots, x):
     return right_edge
 
 
+# A flipped group is planned upright and mirrored about its row's axis.
 rows = []
 for groups in ROWS:
     row = Row()
     x = 0.0
-    for index, (kind, body, slots) in enumerate(groups):
+    for index, (kind, body, slots, options) in enumerate(groups):
         if index:
             x += GROUP_GAP
-        x = plan_group(row, kind, body, slots, x)
+        group = Row()
+        x = plan_group(group, kind, body, slots, x, options)
+        flip = -1 if options.get("flip") else 1
+        for name, x0, y0, x1, y1 in group.shapes:
+            row.shapes.append((name, x0, flip * y0, x1, flip * y1))
+        for cell, offset in group.instances:
+            mirror = pya.DTrans.M0 if flip < 0 else pya.DTrans.R0
+            row.instances.append((cell, pya.DTrans(mirror, offset.disp.x, flip * offset.disp.y)))
+        row.pins += [(net, pin_x, flip * pin_y, flip * direction) for net, pin_x, pin_y, direction in group.pins]
+        row.bottom = min(row.bottom, group.bottom if flip > 0 else -group.top)
+        row.top = max(row.top, group.top if flip > 0 else -group.bottom)
     row.right = x
     rows.append(row)
 
 # CHANNELS
-# Channel k lies under row k. Its lower tracks take the pins that rise from the row below,
-# its upper tracks those that come down from the row above, so stubs from the two sides
-# never meet. The last channel also takes the capacitor's pins from above.
+# Channel k lies under row k. Tracks run bottom to top: nets reached only from the row below,
+# nets reached from both rows, then nets reached only from the row above, so a stub from one
+# side never crosses the end of a stub from the other at another net. The last channel also
+# takes the capacitor's pins from above.
 CAP_PINS = [("vtune", 10.0), ("vss", 30.0)]
 CAP_SIZE = 58.0
 
@@ -353,23 +386,23 @@ channels = []
 for index in range(len(rows) + 1):
     lower = [] if index == 0 else rows[index - 1].pins
     upper = rows[index].pins if index < len(rows) else [(net, 0, 0, -1) for net, _ in CAP_PINS]
-    below = sorted({net for net, _, _, direction in lower if direction > 0})
-    above = sorted({net for net, _, _, direction in upper if direction < 0})
-    channels.append((below, above))
+    below = {net for net, _, _, direction in lower if direction > 0}
+    above = {net for net, _, _, direction in upper if direction < 0}
+    slots = []
+    shared = sorted(below & above, key=lambda net: (net in QUIET, net))
+    for net in sorted(below - above) + shared + sorted(above - below):
+        slots += [None, net, None] if net in QUIET else [net]
+    channels.append(slots)
 
 y = 0.0
 track_y = []
 row_y = []
-for index, (below, above) in enumerate(channels):
+for index, slots in enumerate(channels):
     y += 0.5
     tracks = {}
-    for net in below:
-        tracks[("below", net)] = snap(y + PITCH / 2)
-        y += PITCH
-    if below and above:
-        y += 0.6
-    for net in above:
-        tracks[("above", net)] = snap(y + PITCH / 2)
+    for net in slots:
+        if net is not None:
+            tracks[net] = snap(y + PITCH / 2)
         y += PITCH
     y += 0.5
     track_y.append(tracks)
@@ -390,9 +423,7 @@ for row, base in zip(rows, row_y):
             box(name, x0, y0 + base, x1, y1 + base)
 for index, (row, base) in enumerate(zip(rows, row_y)):
     for net, x, y, direction in row.pins:
-        channel = index + 1 if direction > 0 else index
-        section = "below" if direction > 0 else "above"
-        stubs.append((channel, section, net, x, y + base, direction))
+        stubs.append((index + 1 if direction > 0 else index, net, x, y + base, direction))
 
 # CAPACITOR
 # CT1 sits above the last channel. Its top plate leaves on TopMetal1 to a Metal5 island,
@@ -413,40 +444,57 @@ for net, offset in CAP_PINS:
         square(via, x, y, 0.19)
         if metal:
             square(metal, x, y, 0.5)
-    stubs.append((len(rows), "above", net, x, y, -1))
+    stubs.append((len(rows), net, x, y, -1))
 
 # STUBS, TRACKS AND TRUNKS
+for channel, net, x, _, direction in stubs:
+    for other_channel, other_net, other_x, _, other_direction in stubs:
+        if (other_channel, direction, other_direction) != (channel, 1, -1) or other_net == net:
+            continue
+        if abs(x - other_x) < STUB + 0.21 and track_y[channel][net] + 0.5 > track_y[channel][other_net]:
+            fail("stubs of %s and %s meet in channel %d at x = %.2f" % (net, other_net, channel, x))
+
+# Two stubs of one net that meet their track from both sides a little apart would leave a
+# Metal2 notch and two vias too close; the one from above then lands on the other's via
+# through a bar.
 reach = {}
-for channel, section, net, x, y, direction in stubs:
-    track = track_y[channel][(section, net)]
+for channel, net, x, y, direction in stubs:
+    track = track_y[channel][net]
     box("metal2", x - STUB / 2, y - direction * 0.145, x + STUB / 2, track + direction * 0.145)
-    square("via2", x, track, 0.19)
-    low, high = reach.get((channel, section, net), (x, x))
-    reach[(channel, section, net)] = (min(low, x), max(high, x))
+    facing = [other_x for other_channel, other_net, other_x, _, other_direction in stubs
+              if (other_channel, other_net, other_direction) == (channel, net, 1) and 0 < abs(other_x - x) < STUB + 0.25]
+    if direction < 0 and facing:
+        box("metal2", min(x, facing[0]) - STUB / 2, track - 0.145, max(x, facing[0]) + STUB / 2, track + 0.145)
+    else:
+        square("via2", x, track, 0.19)
+    low, high = reach.get((channel, net), (x, x))
+    reach[(channel, net)] = (min(low, x), max(high, x))
 
 tracks_of = {}
-for (channel, section, net) in reach:
-    tracks_of.setdefault(net, []).append(track_y[channel][(section, net)])
+for channel, net in reach:
+    tracks_of.setdefault(net, []).append(track_y[channel][net])
 trunk_x = {}
 for index, net in enumerate(sorted(net for net, ys in tracks_of.items() if len(ys) > 1)):
+    if net in QUIET:
+        fail("%s reaches more than one channel" % net)
     trunk_x[net] = snap(-2.0 - index * PITCH)
     ys = tracks_of[net]
     box("metal2", trunk_x[net] - STUB / 2, min(ys) - 0.145, trunk_x[net] + STUB / 2, max(ys) + 0.145)
     for y in ys:
         square("via2", trunk_x[net], y, 0.19)
 
-for (channel, section, net), (low, high) in reach.items():
-    y = track_y[channel][(section, net)]
+for (channel, net), (low, high) in reach.items():
+    y = track_y[channel][net]
     low = min(low, trunk_x.get(net, low))
     box("metal3", low - 0.3, y - TRACK / 2, high + 0.3, y + TRACK / 2)
-    reach[(channel, section, net)] = (low, high)
+    reach[(channel, net)] = (low, high)
 
 
 # PORTS
 # Each port is labelled at the left end of its lowest track. Inner nets are named for the
 # probes of the extracted netlist by text on the drawing layer, which makes no port.
 def lowest(net):
-    entries = [(track_y[channel][(section, name)], low) for (channel, section, name), (low, _) in reach.items() if name == net]
+    entries = [(track_y[channel][name], low) for (channel, name), (low, _) in reach.items() if name == net]
     if not entries:
         fail("net %s has no track" % net)
     return min(entries)

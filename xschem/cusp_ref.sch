@@ -72,9 +72,9 @@ C {lab_pin.sym} 340 430 0 0 {name=l2013 sig_type=std_logic lab=nres7}
 C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=R1H w=1e-6 l=15.36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l2014 sig_type=std_logic lab=nres7}
 C {lab_pin.sym} 400 430 0 0 {name=l2015 sig_type=std_logic lab=vss}
-T {R1: eight straight units of 15.36u in series, 182.9 kohm as the former 30u with three bends,
-so 0.4 uA at tt. Straight units joined by metal match the drawn resistor exactly; a dummy unit
-at each end of the array is tied to vss and dropped by LVS.} -20 460 0 0 0.2 0.2 {}
+T {R1 is eight straight rhigh units of 1u x 15.36u in series, 182.9 kohm at tt for 0.4 uA.
+Straight units joined by metal extract exactly as simulated, where a bent resistor would not.
+The drawn array has a dummy unit at each end, tied to vss, which LVS drops.} -20 460 0 0 0.2 0.2 {}
 
 T {START-UP} 560 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MD1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
