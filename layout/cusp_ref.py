@@ -48,15 +48,11 @@ R_ENDS = ("nres", "vss")
 # Bottom to top. Each group shares one tap bar: a substrate tie, an n-well on its body net,
 # or an isolated p-well (iso) on its body net inside an n-well ring on the ring net.
 # The 1:8 pair is a common-centroid group, M1 at mirrored places about its middle. Every
-# device is the kit's PCell unrotated (channel length along x), so the 32-finger replica MRB
-# lies as the stage devices of cusp_pseudo do and sees the same stress and implant tilt.
-# A group marked flip is drawn upside down, with its strips facing the channel below, and
-# align places its first device over the first of that name in a row below.
+# device keeps the kit's PCell orientation, channel length along x, so the 32-finger replica
+# MRB lies as the stage devices of cusp_pseudo do and sees the same stress and implant tilt.
+# A group marked flip is mirrored about its row's axis, with its strips facing the channel
+# below, and align places its first device over the first of that name in a row below.
 ROWS = [
-    [("nmos", "vss", ["DN", "M2", "M2", "M1", "M2", "M2", "M2", "M2", "M1", "M2", "M2", "DN",
-                      "MD1", "MI1", "MC1", "MC2", "MC3", "MT2"], {})],
-    [("nmos", "vss", ["RD"] + ["R"] * R_UNITS + ["RD", "MKR"], {}),
-     ("iso", "grep", ["MFR"], {})],
     [("nmos", "vss", ["MT4"], {}),
      ("pmos", "vcm", ["MLK", "MRB"], {})],
     [("pmos", "vcm", ["MRB"], {"flip": True, "align": "MRB"}),
@@ -65,6 +61,10 @@ ROWS = [
      ("pmos", "vfollow", ["MV2"], {})],
     [("pmos", "vdd", ["MU1", "MT1", "MST", "M6", "MV1"], {})],
     [("pmos", "vdd", ["M4", "M3", "M5"], {})],
+    [("nmos", "vss", ["DN", "M2", "M2", "M1", "M2", "M2", "M2", "M2", "M1", "M2", "M2", "DN",
+                      "MD1", "MI1", "MC1", "MC2", "MC3", "MT2"], {})],
+    [("nmos", "vss", ["RD"] + ["R"] * R_UNITS + ["RD", "MKR"], {}),
+     ("iso", "grep", ["MFR"], {})],
 ]
 RING_NET = "vfollow"  # n-well ring and nBuLay of the isolated p-well, above grep at every corner
 
@@ -195,9 +195,8 @@ for row in ROWS:
         for slot in slots:
             drawn[slot] = drawn.get(slot, 0) + 1
 for name in DEVICES:
-    expected = 0 if name == "DN" else UNITS.get(name, 1)
-    if name != "DN" and drawn.get(name, 0) != expected:
-        fail("%s is drawn %d times, not %d" % (name, drawn.get(name, 0), expected))
+    if name != "DN" and drawn.get(name, 0) != UNITS.get(name, 1):
+        fail("%s is drawn %d times, not %d" % (name, drawn.get(name, 0), UNITS.get(name, 1)))
 if drawn.get("R", 0) != R_UNITS:
     fail("R1 has %d units drawn, not %d" % (drawn.get("R", 0), R_UNITS))
 
@@ -218,7 +217,6 @@ class Row:
         self.shapes = []
         self.instances = []
         self.pins = []
-        self.texts = []
         self.bottom = 0.0
         self.top = 0.0
         self.right = 0.0
@@ -377,15 +375,18 @@ for groups in ROWS:
 # CHANNELS
 # Channel k lies under row k. Tracks run bottom to top: nets reached only from the row below,
 # nets reached from both rows, then nets reached only from the row above, so a stub from one
-# side never crosses the end of a stub from the other at another net. The last channel also
-# takes the capacitor's pins from above.
+# side never crosses the end of a stub from the other at another net. The capacitor stands
+# beside the narrower rows from CAP_CHANNEL up, and its pins come down into that channel.
 CAP_PINS = [("vtune", 10.0), ("vss", 30.0)]
 CAP_SIZE = 58.0
+CAP_CHANNEL = 2
 
 channels = []
 for index in range(len(rows) + 1):
     lower = [] if index == 0 else rows[index - 1].pins
-    upper = rows[index].pins if index < len(rows) else [(net, 0, 0, -1) for net, _ in CAP_PINS]
+    upper = rows[index].pins if index < len(rows) else []
+    if index == CAP_CHANNEL:
+        upper = upper + [(net, 0, 0, -1) for net, _ in CAP_PINS]
     below = {net for net, _, _, direction in lower if direction > 0}
     above = {net for net, _, _, direction in upper if direction < 0}
     slots = []
@@ -397,6 +398,7 @@ for index in range(len(rows) + 1):
 y = 0.0
 track_y = []
 row_y = []
+channel_top = []
 for index, slots in enumerate(channels):
     y += 0.5
     tracks = {}
@@ -406,10 +408,10 @@ for index, slots in enumerate(channels):
         y += PITCH
     y += 0.5
     track_y.append(tracks)
+    channel_top.append(y)
     if index < len(rows):
         row_y.append(snap(y - rows[index].bottom))
         y = row_y[-1] + rows[index].top
-top_channel = y
 
 # DRAWING THE ROWS
 stubs = []
@@ -426,10 +428,10 @@ for index, (row, base) in enumerate(zip(rows, row_y)):
         stubs.append((index + 1 if direction > 0 else index, net, x, y + base, direction))
 
 # CAPACITOR
-# CT1 sits above the last channel. Its top plate leaves on TopMetal1 to a Metal5 island,
-# its bottom plate on a Metal5 tab; both go down to Metal2 on stacked vias.
-width = max(row.right for row in rows)
-cap_x, cap_y = snap(width - CAP_SIZE - 1.0), snap(top_channel + 6.5)
+# Its top plate leaves on TopMetal1 to a Metal5 island, its bottom plate on a Metal5 tab;
+# both go down to Metal2 on stacked vias.
+cap_x = snap(max(row.right for row in rows[CAP_CHANNEL:]) + GROUP_GAP + 1.0)
+cap_y = snap(channel_top[CAP_CHANNEL] + 6.5)
 cap = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % CAP_SIZE, "l": "%gu" % CAP_SIZE})
 top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(cap_x, cap_y)))
 for net, offset in CAP_PINS:
@@ -444,7 +446,7 @@ for net, offset in CAP_PINS:
         square(via, x, y, 0.19)
         if metal:
             square(metal, x, y, 0.5)
-    stubs.append((len(rows), net, x, y, -1))
+    stubs.append((CAP_CHANNEL, net, x, y, -1))
 
 # STUBS, TRACKS AND TRUNKS
 for channel, net, x, _, direction in stubs:
