@@ -34,8 +34,12 @@ DEVICES = {
     "MV1": ("pmos", 4.0, 8.0, 4, "vfollow", "pbias", "vdd", "vdd"),
     "MV2": ("pmos", 8.0, 1.0, 2, "vss", "vcm", "vfollow", "vfollow"),
     "DN": ("nmos", 4.0, 4.0, 1, "vss", "vss", "vss", "vss"),  # dummy, as one M1 unit
+    "DP": ("pmos", 1.0, 8.0, 1, "vdd", "vdd", "vdd", "vdd"),  # dummy, as one mirror finger
 }
-UNITS = {"M1": 2, "M2": 8, "MRB": 2}
+UNITS = {"M1": 2, "M2": 8, "MRB": 2, "M3": 8, "M4": 8, "M5": 11}
+
+# The PMOS mirror as single fingers about its middle, so M3, M4 and M5 share one centroid.
+MIRROR_HALF = ["M5", "M3", "M4", "M5", "M4", "M3", "M5", "M3", "M4", "M5", "M4", "M3", "M5"]
 
 # RESISTOR
 # R1 as eight straight rhigh units in series (R), with a dummy unit (RD) at each end.
@@ -59,8 +63,8 @@ ROWS = [
      ("pmos", "servo_tail", ["MS1", "MS2"], {}),
      ("nmos", "vss", ["MS3", "MS4"], {}),
      ("pmos", "vfollow", ["MV2"], {})],
+    [("pmos", "vdd", ["DP"] + MIRROR_HALF + ["M5"] + MIRROR_HALF[::-1] + ["DP"], {})],
     [("pmos", "vdd", ["MU1", "MT1", "MST", "M6", "MV1"], {})],
-    [("pmos", "vdd", ["M4", "M3", "M5"], {})],
     [("nmos", "vss", ["DN", "M2", "M2", "M1", "M2", "M2", "M2", "M2", "M1", "M2", "M2", "DN",
                       "MD1", "MI1", "MC1", "MC2", "MC3", "MT2"], {})],
     [("nmos", "vss", ["RD"] + ["R"] * R_UNITS + ["RD", "MKR"], {}),
@@ -195,7 +199,7 @@ for row in ROWS:
         for slot in slots:
             drawn[slot] = drawn.get(slot, 0) + 1
 for name in DEVICES:
-    if name != "DN" and drawn.get(name, 0) != UNITS.get(name, 1):
+    if name not in ("DN", "DP") and drawn.get(name, 0) != UNITS.get(name, 1):
         fail("%s is drawn %d times, not %d" % (name, drawn.get(name, 0), UNITS.get(name, 1)))
 if drawn.get("R", 0) != R_UNITS:
     fail("R1 has %d units drawn, not %d" % (drawn.get("R", 0), R_UNITS))
@@ -375,23 +379,43 @@ for groups in ROWS:
 # CHANNELS
 # Channel k lies under row k. Tracks run bottom to top: nets reached only from the row below,
 # nets reached from both rows, then nets reached only from the row above, so a stub from one
-# side never crosses the end of a stub from the other at another net. The capacitor stands
-# beside the narrower rows from CAP_CHANNEL up, and its pins come down into that channel.
+# side never crosses the end of a stub from the other at another net. Where two such stubs
+# of nets of both kinds stand at one x, the net from below takes the lower track. The
+# capacitor stands beside the narrower rows from CAP_CHANNEL up, and its pins come down into
+# that channel.
 CAP_PINS = [("vtune", 10.0), ("vss", 30.0)]
 CAP_SIZE = 58.0
-CAP_CHANNEL = 2
+CAP_CHANNEL = 3
+cap_x = snap(max(row.right for row in rows[CAP_CHANNEL:]) + GROUP_GAP + 1.0)
+
+
+def shared_order(shared, lower, upper):
+    under = {net: set() for net in shared}
+    for net, x, _, _ in lower:
+        for other, other_x, _, _ in upper:
+            if net in shared and other in shared and net != other and abs(x - other_x) < STUB + 0.21:
+                under[other].add(net)
+    order = []
+    while under:
+        ready = sorted((net for net, below_it in under.items() if not below_it), key=lambda net: (net in QUIET, net))
+        if not ready:
+            fail("no track order serves the nets %s" % ", ".join(sorted(under)))
+        order.append(ready[0])
+        del under[ready[0]]
+        for below_it in under.values():
+            below_it.discard(ready[0])
+    return order
+
 
 channels = []
 for index in range(len(rows) + 1):
-    lower = [] if index == 0 else rows[index - 1].pins
-    upper = rows[index].pins if index < len(rows) else []
+    lower = [] if index == 0 else [pin for pin in rows[index - 1].pins if pin[3] > 0]
+    upper = [] if index == len(rows) else [pin for pin in rows[index].pins if pin[3] < 0]
     if index == CAP_CHANNEL:
-        upper = upper + [(net, 0, 0, -1) for net, _ in CAP_PINS]
-    below = {net for net, _, _, direction in lower if direction > 0}
-    above = {net for net, _, _, direction in upper if direction < 0}
+        upper += [(net, cap_x + offset, 0, -1) for net, offset in CAP_PINS]
+    below, above = {pin[0] for pin in lower}, {pin[0] for pin in upper}
     slots = []
-    shared = sorted(below & above, key=lambda net: (net in QUIET, net))
-    for net in sorted(below - above) + shared + sorted(above - below):
+    for net in sorted(below - above) + shared_order(below & above, lower, upper) + sorted(above - below):
         slots += [None, net, None] if net in QUIET else [net]
     channels.append(slots)
 
@@ -430,7 +454,6 @@ for index, (row, base) in enumerate(zip(rows, row_y)):
 # CAPACITOR
 # Its top plate leaves on TopMetal1 to a Metal5 island, its bottom plate on a Metal5 tab;
 # both go down to Metal2 on stacked vias.
-cap_x = snap(max(row.right for row in rows[CAP_CHANNEL:]) + GROUP_GAP + 1.0)
 cap_y = snap(channel_top[CAP_CHANNEL] + 6.5)
 cap = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % CAP_SIZE, "l": "%gu" % CAP_SIZE})
 top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(cap_x, cap_y)))
