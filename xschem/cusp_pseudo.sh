@@ -27,13 +27,6 @@ nmos() {
   pin $(($2 + 20)) $3 $7
 }
 
-wire_load() {
-  # name x y net value
-  echo "C {sg13g2_pr/cap_cpara.sym} $2 $3 0 0 {name=$1 model=cparasitic C=$5 spiceprefix=X}"
-  pin $2 $(($3 - 30)) $4
-  pin $2 $(($3 + 30)) vss
-}
-
 {
 cat <<'EOF'
 v {xschem version=3.4.7 file_version=1.2}
@@ -68,14 +61,11 @@ while [ $stage -le 4 ]; do
   pmos MB$stage $((x + 200)) 100 $next g$stage c$stage c$stage 0.15u 10u
   nmos MF$stage $x 300 vfollow c$stage g$stage g$stage 0.15u 12u
   nmos MK$stage $((x + 200)) 300 g$stage vtune vss vss 0.15u 12u
-  wire_load CG$stage $x 500 g$stage 1f
-  wire_load CW$stage $((x + 200)) 500 c$stage 5f
   previous=$next
   stage=$((stage + 1))
 done
 
 cat <<'EOF'
-T {CG, CW: estimated loads of the gate net and of the stage's n-well on the substrate.} -60 620 0 0 0.2 0.2 {}
 T {SETTLE SWITCH} 2100 0 0 0 0.4 0.4 {}
 T {0.15u/4u: Ron of megohms, so the loop with settle_n low keeps its
 phase margin, and low enough to settle xp and xm within 100 us at ss_cold.
