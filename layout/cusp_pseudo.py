@@ -13,7 +13,7 @@ STAGES = 4
 # ORIENTATION
 # Every PMOS of the chain is the kit's PCell unrotated or mirrored about a vertical axis:
 # channel length along x, gate poly running along x, width along y. The 32-finger replica
-# in cusp_ref is drawn the same way, so the two see the same stress and implant tilt.
+# in cusp_ref must be drawn the same way to match the chain.
 
 # RULES AND PITCHES (um)
 GRID = 0.005
@@ -122,7 +122,7 @@ def place(kind, size, x, y, mirrored=False):
     else:
         trans = pya.DTrans(snap(x - active.left), snap(y))
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    return x + 0.15, x + active.width() - 0.15, active.width()
+    return x + 0.15, x + active.width() - 0.15
 
 
 def strip_pad(x, y, side):
@@ -184,9 +184,9 @@ right_end = stage_x[-1] + stage_width
 
 # SETTLE SWITCH
 # MS sits at the a end in an n-well of its own on b. Its right strip is a, its left b.
-box("nwell", -0.3 + 0.0, ROW_WELL[0], switch_x + switch_length + 0.31, ROW_WELL[1])
+box("nwell", -0.3, ROW_WELL[0], switch_x + switch_length + 0.31, ROW_WELL[1])
 tap("n", 0.0, ROW_Y - 0.35, TIE, ROW_Y + 0.65)
-switch_left, switch_right, _ = place("pmos", SWITCH, switch_x, ROW_Y)
+switch_left, switch_right = place("pmos", SWITCH, switch_x, ROW_Y)
 box("metal1", TIE / 2, ROW_Y + 0.02, switch_left + 0.08, ROW_Y + 0.28)
 settle_via = gate_head(switch_x + switch_length / 2, ROW_Y, +1)
 spine(switch_x + switch_length / 2, settle_via - 0.15, settle_via + 0.15)
@@ -206,9 +206,9 @@ for index, x in enumerate(stage_x):
 
     # Common node: MA's source, the well tap and MB's source in one Metal1 strap.
     box("nwell", x - 0.31, ROW_WELL[0], x + stage_width + 0.31, ROW_WELL[1])
-    left_drain, left_source, _ = place("pmos", STAGE_PMOS, x, ROW_Y)
+    left_drain, left_source = place("pmos", STAGE_PMOS, x, ROW_Y)
     tap("n", centre - TIE / 2, ROW_Y - 0.35, centre + TIE / 2, ROW_Y + 0.65)
-    right_source, right_drain, _ = place("pmos", STAGE_PMOS, x + stage_width - pmos_length, ROW_Y, mirrored=True)
+    right_source, right_drain = place("pmos", STAGE_PMOS, x + stage_width - pmos_length, ROW_Y, mirrored=True)
     box("metal1", left_source - 0.08, ROW_Y + 0.02, right_source + 0.08, ROW_Y + 0.28)
 
     # Chain link from the previous drain, across the well gap.
@@ -220,7 +220,7 @@ for index, x in enumerate(stage_x):
     # Follower MF centred under the stage, its gate head at the common node's spine,
     # source on the left with the p-well tie, drain on the right to the ring.
     follower_x = centre - follower_length / 2
-    source_x, drain_x, _ = place("nmos", FOLLOWER, follower_x, FOLLOWER_Y)
+    source_x, drain_x = place("nmos", FOLLOWER, follower_x, FOLLOWER_Y)
     tap("p", source_x - 0.8, WELL_TIE_Y - TIE / 4, source_x + 3.4, WELL_TIE_Y + TIE / 4)
     box("metal1", source_x - 0.08, WELL_TIE_Y, source_x + 0.08, FOLLOWER_Y + 0.02)
     box("metal1", drain_x - 0.08, RING_TAP + TIE, drain_x + 0.08, FOLLOWER_Y + 0.02)
@@ -228,7 +228,7 @@ for index, x in enumerate(stage_x):
 
     # Sink MK below the ring: drain on the left under the follower's source, source on the
     # right to the substrate bar, gate head down to the vtune track.
-    sink_drain, sink_source, _ = place("nmos", FOLLOWER, follower_x, SINK_Y)
+    sink_drain, sink_source = place("nmos", FOLLOWER, follower_x, SINK_Y)
     if abs(sink_drain - source_x) > GRID:
         fail("the sink's drain is not under the follower's source")
     sink_via = strip_pad(sink_drain, SINK_Y, +1)
@@ -260,8 +260,9 @@ label("metal3", "b", previous_drain - 0.3, B_TRACK_Y - TRACK / 2, previous_drain
 
 # FOLLOWERS' RING
 # One n-well frame on vfollow over one nBuLay, with a p-well window for each follower,
-# so that each follower's body is its own source. The frame's tap runs along the bottom
-# wall, where the followers' drains land.
+# so that each follower's body is its own source. The frame sits on vfollow, the highest
+# level the block has, which keeps it above every gate node g by at least 0.14 V at
+# every corner. Its tap runs along the bottom wall, where the followers' drains land.
 window_margin = 1.2
 windows = [(x + stage_width / 2 - follower_length / 2 - window_margin,
             x + stage_width / 2 + follower_length / 2 + window_margin) for x in stage_x]
