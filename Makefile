@@ -16,7 +16,7 @@ TEMP ?= 27
 
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/cusp_exg_probed.spice
 
-.PHONY: all setup netlist sim corners crossings char test unit signoff pending layout drc rules lvs pex model datasheet clean
+.PHONY: all setup netlist sim corners crossings char test unit signoff pending layout drc rules extract lvs pex model datasheet clean
 
 all: netlist
 
@@ -58,10 +58,10 @@ build/netlist/cusp_exg_probed.spice: netlist/cusp_exg.spice
 
 # SIMULATION
 
-sim: netlist layout
+sim: extract
 	@for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt --samples 0 || exit 1; done
 
-corners: netlist layout
+corners: extract
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP) || exit 1; \
 	done
@@ -71,7 +71,7 @@ corners: netlist layout
 CROSSING_BENCHES := ac dc thd loop startup release cmrr tran
 CROSSINGS := ss_cold:vdd=1.08,1.32:temp=70 ff_hot:vdd=1.32:temp=0 ff_hot:vdd=1.08:temp=70 ss_passives_bcs:: ff_passives_wcs::
 
-crossings: netlist layout
+crossings: extract
 	@printf '%s\n' 'include = "signoff/channel.toml"' \
 	  '[[corner]]' 'name = "ss_passives_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = 0' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
 	  '[[corner]]' 'name = "ff_passives_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = 70' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
@@ -108,7 +108,7 @@ test: unit rules signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -150,6 +150,17 @@ rules: layout
 	  echo "rules: $$block has no violation of our rule script"; \
 	done
 
+# Magic extracts no well junction. The channel and cusp_pseudo's own configuration simulate
+# its extraction with the junction capacitance of its wells added, which layout/cusp_pseudo.py
+# lists beside its GDS.
+extract: netlist layout
+	signoff extract signoff/pseudo.toml cusp_pseudo
+	@mkdir -p build/wells
+	awk 'FNR == NR { wells = wells $$0 "\n"; next } /^\.ends/ { printf "%s", wells } { print }' \
+	  build/layout/cusp_pseudo_wells.spice build/extracted/cusp_pseudo.spice > build/wells/cusp_pseudo.spice
+	@test "$$(grep -c '^\.ends' build/wells/cusp_pseudo.spice)" = 1 && grep -q '^Cwell1 ' build/wells/cusp_pseudo.spice \
+	  || { echo "extract: the well junctions could not be added to build/wells/cusp_pseudo.spice"; rm -f build/wells/cusp_pseudo.spice; exit 1; }
+
 lvs: netlist layout
 	@for block in $(DRAWN); do \
 	  signoff extract signoff/$${block#cusp_}.toml $$block || exit 1; \
@@ -158,7 +169,7 @@ lvs: netlist layout
 
 # The channel loads an extracted block wherever signoff/channel.toml gives it its layout,
 # so pex extracts every drawn block and runs every channel bench at tt on them.
-pex: lvs
+pex: lvs extract
 	@$(MAKE) --no-print-directory sim
 
 # MODEL
@@ -169,7 +180,7 @@ pex: lvs
 MODEL_PARAMS := build/model/blocks/spec/model/tt/cusp_exg_params.svh
 MODEL_RECORD := tests/cases/ecg_beat.txt
 
-model: netlist layout
+model: extract
 	@rm -rf build/model
 	signoff sim signoff/channel.toml model --corner tt --samples 0 --out build/model/blocks
 	$(PYTHON) model/run_model.py --params $(MODEL_PARAMS) --input $(MODEL_RECORD) --step 2e-6 --noise 1 \

@@ -572,3 +572,85 @@ the leak then outgrew the replica current at ff_hot: vtune railed at 6 mV, the e
 36 mV under the swing. The row stays open in signoff/pending. A flatter tune law
 (a current that follows temperature alone, not the reference's rise at fast process) is the
 lever; the chain's time constant grows with it, so the thd bench would need a longer run.
+
+Drawn blocks: capacitor array
+-----------------------------
+
+- **MIM.gR.** A ring of full-size dummy units put 201,500 um2 of MIM in the block, and the
+  kit's deck runs the recommended per-chip limit of 174,800 um2 by default as an error. The
+  ring is now made of 10.6 um strips, and the block holds about 137,000 um2. The ADC's
+  capacitor counts towards the same chip limit.
+- **TM1.b beside the tracks.** Channel tracks 1.0 um from the MIM edge were only 1.22 um from
+  the top plates, because the PCell keeps its plate 0.22 um inside the MIM, against 1.64 um.
+  The row gaps went to 5.0 um and the trunks to 1.5 um from the MIM.
+- **TM1.b on the dummies.** At 10 um the PCell's via grid puts a dummy's top plate 0.04 um
+  outside its MIM. At 10.6 um the plate stays 0.26 um inside.
+- **TV1.b.** The last core column's ring dummy and the right-hand ring dummy put their shorting
+  tabs in one column gap. The dummies of the top and bottom rows now put theirs outside the
+  array, so every gap takes tabs from one side only.
+- **Co.** One 10 pF MIM breaks MIM.g (5,625 um2 a device), so Co is three array units.
+- **A schematic fault no longer reaches the channel.** Once a block's layout is in the channel's
+  configuration, a patch to its schematic changes nothing that the channel simulates: the Cf
+  unit moved to vcm left the gain at 21.156 dB. The slip is now planted in the layout script
+  for the channel's gain row, and the schematic slip is caught by LVS in the array's own
+  configuration. The start-up injector's fault moved the same way once the reference was drawn.
+- **xp to xm coupling.** The extraction gives 248 fF between xp and xm, from the TopMetal1
+  tracks and plates that run beside the other side's plates. It lowers the upper band edge by
+  about 2 % (64.1 to 62.8 kHz at tt). A grounded shield in the gaps would remove it; there is
+  none yet.
+
+Drawn blocks: reference
+-----------------------
+
+- **pSD.b.** Neighbouring PMOS of unequal height, 0.6 um apart, left pSD gaps of 0.24 um
+  against 0.31 um. One pSD box now covers each PMOS group.
+- **V2.b and M2.b.** Two stubs of one net, 0.38 um apart, met a shared track from both sides
+  and left two Via2 0.19 um apart with a Metal2 notch. The stub from above now lands on the
+  other stub's via through a Metal2 bar.
+- **Facing stubs of different nets.** The script's own check caught vdd and pbias stubs that
+  would meet in one channel after the rows were reordered. Tracks shared by both rows of a
+  channel are ordered so that, where two stubs face each other at one x, the net from below
+  takes the lower track.
+- **Wiring on the replica node.** The first extraction put about 100 fF on the replica node (a
+  340 um drain line for MRB and tracks beside it). The servo, which charges that node from a
+  fraction of a nanoampere, then rang through the settle_n release, and vtune was 43 mV from its
+  final value at ss_cold (0.47 mV on the schematic). The startup deck was rerun with one net's
+  extracted capacitance removed at a time, and only the replica node mattered. The two halves of
+  MRB now face one channel that carries the replica node alone, with MT4 and MS1 at its ends:
+  about 28 fF, and 14.7 mV at release. The remaining error settles after the release at ss_cold
+  and is not held by a row. More current in the replica sink or a longer hold would remove it.
+- **R1.** Eight straight rhigh units of 15.36 um with a dummy at each end replace the 30 um
+  resistor with three bends: 182.93 against 182.95 kohm at tt.
+
+Drawn blocks: pseudo-resistors
+------------------------------
+
+- **The followers' isolated p-wells.** Each follower sits in a p-well window over nBuLay in an
+  n-well frame on vfollow. A test cell with one follower passed the kit's deck and LVS, and
+  Magic gave the follower's body as the window's own net. Without the nBuLay the same cell fails
+  LVS with the body shorted to the substrate, so the check does see the body.
+- **nmosi.c.** The kit's deck counts every Activ over nBuLay and outside the n-well as isolated
+  p-well Activ, the follower's own P+ tie included, and holds it 0.39 um from the frame. The tie
+  sat 0.35 um from the window's edge and moved to 0.55 um.
+- **M2.c1 and M2.d.** The settle switch's gate head had a bare Via1. A Metal2 pad of 0.3 by
+  0.29 um then failed the least area; 0.3 by 0.59 um passes.
+- **Junction areas.** The PCell's dogbone ends give each source and drain 0.1005 um2 and 1.34 um
+  of perimeter, where the model computes 0.051 um2 and 0.98 um from w = 0.15 um. The hot leakage
+  into a at zero bias moved from -207 to -134 fA in the pseudo bench, and xp's node current at
+  ff_hot from -0.18 to -0.23 pA in the channel.
+- **Magic extracts no well junction.** Each stage's n-well on its common node c is 24.3 by 1.6 um,
+  about 27 fF to the substrate at 0.5 V with the kit's n-well-on-nBuLay junction (the nearest
+  model the kit has), against the 5 fF estimate of the schematic. Magic's extraction gave c
+  0.3 fF to ground, and the channel's thd bench looked better than the schematic (mean shift
+  -1.4 mV at tt). The ground capacitance on c decides how the 1 kHz swing divides along the
+  chain: with 27 fF added to each c, most of the swing fell on the last stage, which rectified
+  it. The mean moved -48, -46 and -38 mV, out_range reached 162, 159 and 152 mV against 150, and
+  THD at ff_hot was -48.6 dBc (thd bench at the three corners, extraction with 27 fF on each c).
+- **Fix: graded chain.** A MIM from each c to b of Cwell p/(1 - p), with p = 1/8, 3/8, 5/8 and
+  7/8 the node's place along the chain (3.9, 16.5, 45.8 and 192 fF), holds each node at its
+  share of the swing, as grading capacitors do on a string of insulators. The same thd run with
+  the grading gave a mean shift of -3.1, 1.3 and -2.2 mV, out_range 117 mV and THD -53.7 dBc at
+  ff_hot. The followers' p-well windows add about 63 fF from g to vfollow; adding them changed
+  none of those figures by more than 0.1 mV or 0.01 dB. The layout script now lists every well's
+  junction capacitance, and `make extract` adds it to Magic's netlist of cusp_pseudo, which the
+  channel and the block's own configuration simulate.

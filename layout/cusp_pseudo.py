@@ -9,6 +9,7 @@ STAGE_PMOS = (0.15, 10.0)   # MA, MB
 FOLLOWER = (0.15, 12.0)     # MF, MK
 SWITCH = (0.15, 4.0)        # MS
 STAGES = 4
+GRADING = [1.57, 3.26, 5.47, 11.28]  # MIM side of CR1 to CR4, as in the schematic
 
 # ORIENTATION
 # Every PMOS of the chain is the kit's PCell unrotated or mirrored about a vertical axis:
@@ -25,7 +26,24 @@ BURIED_INSET = 0.4  # nBuLay edge inside the ring's outer edge, as the kit's iso
 TRACK = 0.36       # Metal3 track width
 SPINE = 0.3        # Metal2 spine width
 
+# WELL JUNCTIONS
+# Magic extracts no well junction, so the script lists each well's junction capacitance for the
+# netlist that the channel simulates. The kit has no model of a plain n-well to the substrate;
+# the outer junction of its isolation box (n-well on nBuLay to the substrate) is the nearest,
+# and its area, sidewall and corner terms are taken at the well's usual reverse bias. The
+# followers' p-wells use the box's inner junction (p-well to nBuLay) at vfollow less g.
+# Coefficient aF/um2 or aF/um, grading exponent and built-in potential in V.
+OUTER_AREA = (70.13, 0.3874, 0.3357)
+OUTER_SIDE = (471.3, 0.2843, 0.6372)
+OUTER_CORNER = (389.8 * 14.4, 0.3029, 0.51)  # aF a box, as the kit's doutcapcorner
+INNER_AREA = (967.2, 0.3436, 0.7312)
+INNER_SIDE = (436.0, 0.3234, 0.7036)
+NODE_BIAS = 0.5      # c and b to the substrate, near vcm
+FOLLOW_BIAS = 0.8    # vfollow to the substrate
+WINDOW_BIAS = 0.45   # vfollow above g
+
 OUTPUT = "build/layout/cusp_pseudo.gds"
+WELLS = "build/layout/cusp_pseudo_wells.spice"
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -33,7 +51,9 @@ top = layout.create_cell("cusp_pseudo")
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
     "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0),
-    "nbulay": (32, 0), "metal1.pin": (8, 2), "metal3.pin": (30, 2),
+    "nbulay": (32, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "mim": (36, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal1.pin": (8, 2), "metal3.pin": (30, 2),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
@@ -185,6 +205,7 @@ right_end = stage_x[-1] + stage_width
 # SETTLE SWITCH
 # MS sits at the a end in an n-well of its own on b. Its right strip is a, its left b.
 box("nwell", -0.3, ROW_WELL[0], switch_x + switch_length + 0.31, ROW_WELL[1])
+switch_well = (-0.3, ROW_WELL[0], switch_x + switch_length + 0.31, ROW_WELL[1])
 tap("n", 0.0, ROW_Y - 0.35, TIE, ROW_Y + 0.65)
 switch_left, switch_right = place("pmos", SWITCH, switch_x, ROW_Y)
 box("metal1", TIE / 2, ROW_Y + 0.02, switch_left + 0.08, ROW_Y + 0.28)
@@ -199,6 +220,8 @@ spine(TIE / 2, ROW_Y + 0.15, B_TRACK_Y)
 via2(TIE / 2, B_TRACK_Y)
 
 # STAGES
+wells = []  # (net, kind, box)
+grading_pads = []  # (x, y) of each common node's stack to its grading capacitor
 chain = ["a"] + ["n%d" % stage for stage in range(1, STAGES)] + ["b"]
 previous_drain = switch_right
 for index, x in enumerate(stage_x):
@@ -206,6 +229,7 @@ for index, x in enumerate(stage_x):
 
     # Common node: MA's source, the well tap and MB's source in one Metal1 strap.
     box("nwell", x - 0.31, ROW_WELL[0], x + stage_width + 0.31, ROW_WELL[1])
+    wells.append(("c%d" % (index + 1), "outer", (x - 0.31, ROW_WELL[0], x + stage_width + 0.31, ROW_WELL[1])))
     left_drain, left_source = place("pmos", STAGE_PMOS, x, ROW_Y)
     tap("n", centre - TIE / 2, ROW_Y - 0.35, centre + TIE / 2, ROW_Y + 0.65)
     right_source, right_drain = place("pmos", STAGE_PMOS, x + stage_width - pmos_length, ROW_Y, mirrored=True)
@@ -250,6 +274,7 @@ for index, x in enumerate(stage_x):
     # Common node c down to the follower's gate.
     via1(centre, ROW_Y + 0.15)
     spine(centre, common_via, ROW_Y + 0.15)
+    grading_pads.append((centre, ROW_Y + 0.15))
 
 # b at the right end, up to its return track.
 b_end_via = strip_pad(previous_drain, ROW_Y, +1)
@@ -257,6 +282,48 @@ spine(previous_drain, b_end_via, B_TRACK_Y)
 via2(previous_drain, B_TRACK_Y)
 track(B_TRACK_Y, TIE / 2, previous_drain)
 label("metal3", "b", previous_drain - 0.3, B_TRACK_Y - TRACK / 2, previous_drain + 0.3, B_TRACK_Y + TRACK / 2)
+
+# GRADING
+# Each common node's well holds about 27 fF to the substrate, which at 1 kHz would put most of
+# the output swing across the last stage and let it rectify. A MIM from each node to b sized
+# Cwell p/(1 - p), p = 1/8, 3/8, 5/8 and 7/8, holds every node at its place along the chain.
+# Bottom plate on the node, up a via stack from the Metal2 spine; top plates on b through a
+# TopMetal1 bus above the row.
+PLATE_BOTTOM = ROW_Y - 0.5
+BUS_Y = snap(PLATE_BOTTOM + max(GRADING) + 1.0 + 1.0)  # bus centre, 1 um clear of the highest MIM
+BUS_HALF = 1.0
+
+def stack(x, y):
+    for name, half in (("via2", 0.095), ("metal3", 0.3), ("via3", 0.095), ("metal4", 0.3), ("via4", 0.095)):
+        box(name, x - half, y - half, x + half, y + half)
+
+
+for (x, y), side in zip(grading_pads, GRADING):
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % side, "l": "%gu" % side})
+    mim = pya.Region(cell.begin_shapes_rec(layer["mim"])).bbox().to_dtype(layout.dbu)
+    if abs(mim.width() - side) > 0.01 or abs(mim.left) > 0.01 or abs(mim.bottom) > 0.01:
+        fail("the cmim PCell gave a MIM of %s for %g um" % (mim, side))
+    left = snap(x - side / 2)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(left, PLATE_BOTTOM)))
+    stack(x, y)
+
+    # Top plate widened to TM1's least width and carried up to the bus in one piece, so it
+    # leaves no notch under TM1.b.
+    plate = pya.Region(cell.begin_shapes_rec(layer["topmetal1"])).bbox().to_dtype(layout.dbu)
+    half = max(0.82, plate.width() / 2)
+    box("topmetal1", x - half, PLATE_BOTTOM + plate.bottom, x + half, BUS_Y)
+
+bus_right = snap(right_end + 3.0)
+box("topmetal1", grading_pads[0][0] - BUS_HALF, BUS_Y - BUS_HALF, bus_right + BUS_HALF, BUS_Y + BUS_HALF)
+
+# b drops from the bus onto a Metal5 island beside the last stage and down to its track.
+box("topvia1", bus_right - 0.21, BUS_Y - 0.21, bus_right + 0.21, BUS_Y + 0.21)
+box("metal5", bus_right - 0.7, B_TRACK_Y - 0.4, bus_right + 0.7, BUS_Y + 0.7)
+box("metal4", bus_right - 0.4, B_TRACK_Y - 0.4, bus_right + 0.4, B_TRACK_Y + 0.4)
+box("via4", bus_right - 0.095, B_TRACK_Y - 0.095, bus_right + 0.095, B_TRACK_Y + 0.095)
+box("via3", bus_right - 0.095, B_TRACK_Y - 0.095, bus_right + 0.095, B_TRACK_Y + 0.095)
+box("metal3", right_end - 1.0, B_TRACK_Y - TRACK / 2, bus_right + 0.4, B_TRACK_Y + TRACK / 2)
+box("metal3", bus_right - 0.4, B_TRACK_Y - 0.4, bus_right + 0.4, B_TRACK_Y + 0.4)
 
 # FOLLOWERS' RING
 # One n-well frame on vfollow over one nBuLay, with a p-well window for each follower,
@@ -270,6 +337,10 @@ frame = pya.Region(pya.DBox(windows[0][0] - RING, RING_BOTTOM, windows[-1][1] + 
 for left, right in windows:
     frame -= pya.Region(pya.DBox(left, WINDOW_BOTTOM, right, WINDOW_TOP).to_itype(layout.dbu))
 top.shapes(layer["nwell"]).insert(frame)
+for index, (left, right) in enumerate(windows):
+    wells.append(("g%d" % (index + 1), "inner", (left, WINDOW_BOTTOM, right, WINDOW_TOP)))
+wells.append(("vfollow", "outer", (windows[0][0] - RING, RING_BOTTOM, windows[-1][1] + RING, RING_TOP)))
+wells.append(("b", "outer", switch_well))
 box("nbulay", windows[0][0] - RING + BURIED_INSET, RING_BOTTOM + BURIED_INSET,
     windows[-1][1] + RING - BURIED_INSET, RING_TOP - BURIED_INSET)
 tap("n", windows[0][0] - RING + 0.3, RING_TAP, windows[-1][1] + RING - 0.3, RING_TAP + TIE)
@@ -281,6 +352,28 @@ label("metal3", "vtune", stage_x[0] + stage_width / 2 - 0.3, VTUNE_Y - TRACK / 2
       stage_x[0] + stage_width / 2 + 0.3, VTUNE_Y + TRACK / 2)
 tap("p", 0.0, SUBSTRATE_BAR, right_end, SUBSTRATE_BAR + TIE)
 label("metal1", "vss", 0.0, SUBSTRATE_BAR, TIE, SUBSTRATE_BAR + TIE)
+
+# JUNCTIONS OUT
+def junction(coefficient, bias):
+    value, grading, potential = coefficient
+    return value * (1 + bias / potential) ** -grading
+
+
+lines = ["* generated by layout/cusp_pseudo.py: well junction capacitance, which Magic does not extract"]
+for index, (net, kind, (x0, y0, x1, y1)) in enumerate(wells):
+    area, perimeter = (x1 - x0) * (y1 - y0), 2 * ((x1 - x0) + (y1 - y0))
+    if kind == "outer":
+        bias = FOLLOW_BIAS if net == "vfollow" else NODE_BIAS
+        attofarad = (area * junction(OUTER_AREA, bias) + perimeter * junction(OUTER_SIDE, bias)
+                     + junction(OUTER_CORNER, bias))
+        other = "vss"
+    else:
+        attofarad = area * junction(INNER_AREA, WINDOW_BIAS) + perimeter * junction(INNER_SIDE, WINDOW_BIAS)
+        other = "vfollow"
+    lines.append("Cwell%d %s %s %.4gf" % (index + 1, net, other, attofarad / 1000))
+os.makedirs(os.path.dirname(WELLS), exist_ok=True)
+with open(WELLS, "w") as handle:
+    handle.write("\n".join(lines) + "\n")
 
 # OUTPUT
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

@@ -18,6 +18,13 @@ pmos() {
   pin $(($2 + 20)) $3 $7
 }
 
+grading() {
+  # name x y node side: top plate on b, bottom plate on the node
+  echo "C {sg13g2_pr/cap_cmim.sym} $2 $3 0 0 {name=$1 model=cap_cmim w=$5 l=$5 m=1 spiceprefix=X}"
+  pin $2 $(($3 - 30)) b
+  pin $2 $(($3 + 30)) $4
+}
+
 nmos() {
   # name x y drain gate source bulk w l
   echo "C {sg13g2_pr/sg13_lv_nmos.sym} $2 $3 0 0 {name=$1 l=$9 w=$8 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}"
@@ -51,6 +58,14 @@ picoamperes to a few nanoamperes. The drain sits on vfollow, about 0.3 V above t
 because with the drain at vdd the gate-drain overlap tunnels picoamperes into c at ff_hot.} -60 -80 0 0 0.2 0.2 {}
 EOF
 
+cat <<'EOF'
+T {CR1 to CR4 grade the chain: each common node's well holds about 27 fF to the substrate,
+and CR from the node to b at Cwell p/(1 - p), p = 1/8, 3/8, 5/8, 7/8, keeps the node at its
+place along the chain at 1 kHz, so no stage takes most of the output swing and rectifies it.
+Squares of 1.57u, 3.26u, 5.47u and 11.28u: 3.9, 16.5, 45.8 and 192 fF.} -60 420 0 0 0.2 0.2 {}
+EOF
+
+set -- 1.57e-6 3.26e-6 5.47e-6 11.28e-6
 previous=a
 stage=1
 while [ $stage -le 4 ]; do
@@ -61,6 +76,8 @@ while [ $stage -le 4 ]; do
   pmos MB$stage $((x + 200)) 100 $next g$stage c$stage c$stage 0.15u 10u
   nmos MF$stage $x 300 vfollow c$stage g$stage g$stage 0.15u 12u
   nmos MK$stage $((x + 200)) 300 g$stage vtune vss vss 0.15u 12u
+  grading CR$stage $((x + 400)) 100 c$stage $1
+  shift
   previous=$next
   stage=$((stage + 1))
 done
