@@ -38,17 +38,17 @@ matters only at fast and hot, so that each chain is about 55 Gohm at tt; vtune r
 0.024 V at ff_hot to 0.25 V at ss_cold.
 The settle switch across each Rps (1.0 to 2.6 Mohm) is closed while settle_n is low, so the
 inputs settle within the 500 us hold after power-up instead of over the seconds that Rps
-alone would take. The OTA core with its bias mirror is drawn in common-centroid
-rows and extracted (figure 4).
+alone would take. Every block is drawn and extracted (figures 4 to 7).
 
 Sources and runs
 ----------------
 
 Every figure below names its source and its run:
 
-- **extracted**: cusp_ota from its drawn layout, extracted by Magic (capacitance only); the
-  reference, capacitors and pseudo-resistors from their schematics.
-- **schematic**: all four blocks from their schematics, with estimated wire loads.
+- **extracted**: all four blocks from their drawn layouts, extracted by Magic (capacitance
+  only), with the junction capacitance of cusp_pseudo's wells added from its layout script
+  (``make extract``), because Magic extracts none.
+- **schematic**: all four blocks from their schematics, without the wiring inside them.
 - **model**: the behavioural model, with parameters from block simulations at the corner.
 
 ============ ===========================================================================
@@ -130,7 +130,7 @@ Input node current                 +0.35, -0.32, -0.18 pA  extracted  sign-off  
 ECG-like record, correlation with  0.915, 0.901, 0.885     extracted  sign-off  tt, ss_cold,
 12 times the input                                                              ff_hot
 Model gain against transistors     within 0.013 dB         model      sign-off  every corner
-Layout rules LU.b and wide-line    0 violations            drawn core sign-off
+Layout rules LU.b and wide-line    0 violations            layout     sign-off  four blocks
 spacing
 ================================== ======================= ========== ========= ============
 
@@ -239,13 +239,54 @@ stays within 0.494 and 0.518 V (model, model run, tt).
 Layout
 ------
 
-The OTA core with its bias mirror is 228.48 by 58.60 um (13,389 um2). The input pair is drawn
-D-A-B-B-A-D with its cascodes at the row's ends, the output mirror sits as an ABBA group on
-the symmetry axis, the tail mirror is split to both outer ends, and each row is evened to the
-same width by the length of its end dummy. It has no DRC error, matches its
-schematic in LVS (``signoff run signoff/ota.toml``), and has no violation of LU.b or of the
-wide-line spacing rules in our own rule script.
+Each block is drawn by a script of its own in layout/. Every one has no DRC error in the kit's
+deck, matches its schematic in LVS, and has no violation of LU.b or of the wide-line spacing
+rules in our own rule script (``signoff run`` on signoff/ota.toml, caps.toml, ref.toml and
+pseudo.toml, and the channel's layout_rules row).
+
+============ ==================== ===================================================
+Block        Size                 Row of its own configuration, worst corner
+============ ==================== ===================================================
+cusp_ota     228.48 x 58.60 um    open-loop gain at 1 kHz 45.85 dB (at least 45.4)
+cusp_caps    597.86 x 307.64 um   Cin/Cf as a gain 21.557 dB (21.48 to 21.68)
+cusp_ref     305.38 x 110.83 um   current into the OTA's bias diode 0.355 uA
+                                  (0.32 to 1.10 uA)
+cusp_pseudo  116.64 x 28.23 um    chain resistance at zero bias 37.2 Gohm (29 to 66)
+============ ==================== ===================================================
+
+The OTA's input pair is drawn D-A-B-B-A-D with its cascodes at the row's ends, the output
+mirror sits as an ABBA group on the symmetry axis, the tail mirror is split to both outer
+ends, and each row is evened to the same width by the length of its end dummy.
+
+The capacitor array holds 55 units of 47.06 um in a 5 by 11 core inside a ring of dummy
+strips. The two Cf groups sit in a plus at the centre around one Co unit, and a turn of 180
+degrees maps every Cin unit of one side onto one of the other. The xp and xm top plates leave
+on TopMetal1 through alternate row gaps to trunks on opposite sides, so no top-plate net runs
+over another net's plates, and the bottom plates are on the driven side.
+
+The reference draws the 1:8 pair as D B B A B B | B B A B B D, R1 as eight straight rhigh units
+with a dummy at each end, and the PMOS mirror as single fingers about one centroid. The two
+halves of the replica MRB face one channel that carries the replica node alone, and MFR sits in
+an isolated p-well.
+
+The pseudo-resistor is one row: the settle switch at the a end, then four stages, each MA, its
+n-tap and MB in an n-well on the stage's common node. The followers sit in p-well windows of
+one n-well frame over nBuLay, on vfollow, and the sinks beside them in the substrate. The
+grading MIMs stand above the row with their top plates on a TopMetal1 bus to b. Every PMOS of
+the chain, and the replica in the reference, has its channel length along x.
 
 .. figure:: cusp_ota_layout.png
 
    Figure 4. The drawn OTA core (layout/cusp_ota.py).
+
+.. figure:: cusp_caps_layout.png
+
+   Figure 5. The capacitor array (layout/cusp_caps.py).
+
+.. figure:: cusp_ref_layout.png
+
+   Figure 6. The reference and tune generator (layout/cusp_ref.py).
+
+.. figure:: cusp_pseudo_layout.png
+
+   Figure 7. The graded pseudo-resistor (layout/cusp_pseudo.py).

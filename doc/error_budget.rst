@@ -3,8 +3,7 @@ Error budget
 
 The budget sets each term at the typical corner before design, and the simulated figure
 stands beside it. Channel figures come from ``signoff run signoff/channel.toml``, in which
-the OTA core is simulated from its extracted layout and the reference, capacitors and
-pseudo-resistors from their schematics. Block figures come from the characterisation decks
+all four blocks are simulated from their extracted layouts. Block figures come from the characterisation decks
 of bench/char, run by ``make char``, or from the bench named.
 
 Gate current of the input pair

@@ -13,8 +13,10 @@ vin feed 0 dc {feed_level}
 rplus feed plus 10g
 rminus feed minus 10g
 * The reference and the tune generator start near their levels: from the default start the
-* first level's operating point fails at ff_hot.
-.nodeset v(plus)={feed_level} v(minus)={feed_level} v(xref.nbias)=0.2 v(xref.pbias)={vdd-0.4} v(vtune)=0.05 v(vfollow)=0.75
+* first level's operating point fails at ff_hot, and with the drawn reference the top level
+* failed at ss_cold until vcasc and nres were given start values as well.
+.nodeset v(plus)={feed_level} v(minus)={feed_level} v(xref.nbias)=0.2 v(xref.pbias)={vdd-0.4} v(vtune)=0.15
++ v(vfollow)=0.75 v(vcasc)=0.9 v(xref.nres)=0.07
 
 .control
 set num_threads=1

@@ -31,17 +31,25 @@ a servo in cusp_ref sets vtune from a replica so that each chain is about 55 Goh
 
 | Block | File | Contents |
 |---|---|---|
-| cusp_ref | xschem/cusp_ref.sch | beta-multiplier constant-gm reference, rhigh, start-up branch, PMOS output mirror, the cascode bias (three NMOS diodes) and the tune generator (divider, 32-finger replica device with its follower, off-device leak, servo, follower drain supply) |
+| cusp_ref | xschem/cusp_ref.sch, layout/cusp_ref.py | beta-multiplier constant-gm reference, rhigh as eight unit segments, start-up branch, PMOS output mirror, the cascode bias (three NMOS diodes) and the tune generator (divider, 32-finger replica device with its follower, off-device leak, servo, follower drain supply); drawn |
 | cusp_ota | xschem/cusp_ota.sch, layout/cusp_ota.py | symmetrical OTA: cascoded NMOS pair on a mirrored tail, PMOS loads mirrored 1:2, NMOS output mirror; drawn |
-| cusp_caps | xschem/cusp_caps.sch | Cin and Cf as 3.33 pF cmim units, output load Co of 10 pF (typed out by xschem/cusp_caps.sh) |
-| cusp_pseudo | xschem/cusp_pseudo.sch | four gate-tuned back-to-back PMOS stages, each in its own n-well with a body-tied NMOS follower on its gates, and the settle switch (typed out by xschem/cusp_pseudo.sh) |
-| cusp_exg | netlist/cusp_exg.spice | hand-written top level with estimated wire loads |
+| cusp_caps | xschem/cusp_caps.sch, layout/cusp_caps.py | Cin and Cf as 3.33 pF cmim units, output load Co as three more units (typed out by xschem/cusp_caps.sh); drawn |
+| cusp_pseudo | xschem/cusp_pseudo.sch, layout/cusp_pseudo.py | four gate-tuned back-to-back PMOS stages, each in its own n-well with a body-tied NMOS follower on its gates, a grading MIM from each stage's common node to b, and the settle switch (typed out by xschem/cusp_pseudo.sh); drawn |
+| cusp_exg | netlist/cusp_exg.spice | hand-written top level with estimated loads of the wires between blocks |
 
-The OTA core with its bias mirror is drawn by layout/cusp_ota.py in three common-centroid rows
-inside one guard ring (doc/cusp_ota_layout.png, written by that script). It is 228.48 by
-58.60 um (13,389 um2). M7/M8 form one ABBA row of 40 um fingers, the pair and its cascodes
-fill the middle row as 10 um fingers, and each row is evened to the same width by the length
-of its end dummy.
+Every block is drawn by a short script of its own in layout/, which places the kit's PCells and
+draws its own wiring; the pictures in doc/ are written by those scripts.
+
+| Block | Size | Plan |
+|---|---|---|
+| cusp_ota | 228.48 x 58.60 um | three common-centroid rows in one guard ring: M7/M8 as one ABBA row of 40 um fingers, the pair and its cascodes as 10 um fingers, each row evened by the length of its end dummy |
+| cusp_caps | 597.86 x 307.64 um | 55 units in a 5 x 11 core with a ring of dummy strips; both Cf groups in a plus at the centre around one Co unit, xp and xm top plates on TopMetal1 in alternate row gaps to mirrored trunks, bottom plates on the driven side |
+| cusp_ref | 305.38 x 110.83 um | the 1:8 pair in common centroid with end dummies, R1 as eight straight rhigh units with a dummy at each end, the PMOS mirror as single fingers about one centroid, the tune generator beside its replica, MFR in an isolated p-well |
+| cusp_pseudo | 116.64 x 28.23 um | the settle switch and four stages in one row, each stage in its own n-well on its common node, the followers in p-well windows over nBuLay, the grading MIMs above the row |
+
+Magic extracts no well junction, so `make extract` adds the junction capacitance of
+cusp_pseudo's wells, listed by its layout script, to Magic's netlist of that block; the
+channel simulates that netlist.
 
 ## Results
 
@@ -100,15 +108,16 @@ signoff and the IHP kit under $PDK_ROOT), the Python packages that the benches, 
 plots import (numpy, pytest and matplotlib, listed in requirements.txt) are installed first:
 
     make setup    # pip install -r requirements.txt, as CI does
-    make sim      # every channel bench at tt, through signoff sim, on the extracted core
+    make sim      # every channel bench at tt, through signoff sim, on the extracted blocks
     make test     # the project's own tests, then signoff run on each configuration, then the open items
 
-`make layout`, `make drc` and `make lvs` draw the core, run the kit's KLayout deck on one
-thread and match it against the schematic; `make pex` extracts it and runs every channel
-bench at tt with it. `make corners CORNER=ss_cold VDD=1.32 TEMP=70` runs every bench at one
-crossing, `make crossings` runs them once at every crossing the ranges allow (outside CI),
-and `make char` runs the device and block characterisation decks of bench/char at the three
-corners and at ss and ff with 1.08 V and 70 C.
+`make layout`, `make drc` and `make lvs` draw the four blocks, run the kit's KLayout deck on one
+thread with our rule script (LU.b and the wide-line spacing) on each, and match each against its
+schematic; `make pex` extracts them and runs every channel bench at tt with them.
+`make corners CORNER=ss_cold VDD=1.32 TEMP=70` runs every bench at one crossing, `make
+crossings` runs them once at every crossing the ranges allow (outside CI), and `make char`
+runs the device and block characterisation decks of bench/char at the three corners and at
+ss and ff with 1.08 V and 70 C.
 
 `make model` takes the model's parameters from the blocks at tt (the model bench) and runs
 the real-number model, model/cusp_exg.sv on Icarus Verilog, on the 8 s ECG-like record of
