@@ -3,7 +3,7 @@ cusp-exg datasheet
 
 cusp-exg is one channel of the analog front end of a wearable ECG patch: a capacitively
 coupled amplifier in IHP SG13G2 with sg13_lv devices. It gives 21.1 dB of midband gain from
-below 0.7 Hz up to at least 35 kHz, with 7.3 uVrms of input noise from 0.5 Hz to 10 kHz, draws
+below 0.7 Hz up to at least 34 kHz, with 7.3 uVrms of input noise from 0.5 Hz to 10 kHz, draws
 10.4 uW from 1.2 V, and drives the patch ADC's 2 pF sampling capacitor directly.
 
 Design
@@ -98,7 +98,8 @@ Electrodes                           51 kohm in parallel with 47 nF each, with h
                                      offsets of up to 0.3 V
 Load                                 the ADC's 2 pF behind its sampling switch
 settle_n                             low for 500 us from the end of the supply ramp; the
-                                     tune is within 0.5 mV of its final value by then
+                                     tune is then within 17 mV of its final value at
+                                     ss_cold (5.4 mV at tt) and settles after the release
 Signal                               up to 20 mVpp differential for -50 dBc THD
 ==================================== ===================================================
 
@@ -109,27 +110,27 @@ Results
 Parameter                          Value                   Source     Run       Corner
 ================================== ======================= ========== ========= ============
 Midband gain at 1 kHz              21.08 to 21.21 dB       extracted  sign-off  every corner
-Gain over 20 mismatch samples      21.146 to 21.165 dB     extracted  sign-off  tt, 3 sigma
-Upper -3 dB frequency into 2 pF    35.6 kHz least          extracted  sign-off  ss_cold
+Gain over 20 mismatch samples      21.140 to 21.163 dB     extracted  sign-off  tt, 3 sigma
+Upper -3 dB frequency into 2 pF    34.9 kHz least          extracted  sign-off  ss_cold
 Lower -3 dB frequency              0.40 Hz                 extracted  sign-off  ss_cold
                                    0.44 Hz                 extracted  sign-off  tt
                                    0.69 Hz                 extracted  sign-off  ff_hot
-Input noise, 0.5 Hz to 10 kHz      7.26 uVrms              extracted  sign-off  tt
-THD, 20 mVpp at 1 kHz              -53.0 dBc worst         extracted  sign-off  ff_hot
-Loop phase margin                  61.9 deg least          extracted  sign-off  ff_hot
-Reference settling, 50 us after    within 9.1e-3 %         extracted  sign-off  every corner
+Input noise, 0.5 Hz to 10 kHz      7.29 uVrms              extracted  sign-off  tt
+THD, 20 mVpp at 1 kHz              -53.6 dBc worst         extracted  sign-off  ff_hot
+Loop phase margin                  62.1 deg least          extracted  sign-off  ff_hot
+Reference settling, 50 us after    within 1.0e-2 %         extracted  sign-off  every corner
 the supply ramp
-Supply power                       10.37 uW                extracted  sign-off  tt
-Output excursion, 20 mVpp          124 mV from vcm         extracted  sign-off  tt
-Mean shift under the 20 mVpp test  7.0, 0.3, 7.8 mV        extracted  sign-off  tt, ss_cold,
+Supply power                       10.38 uW                extracted  sign-off  tt
+Output excursion, 20 mVpp          117 mV from vcm         extracted  sign-off  ff_hot
+Mean shift under the 20 mVpp test  -3.2, 1.5, -2.8 mV      extracted  sign-off  tt, ss_cold,
                                                                                 ff_hot
-Output offset                      -19.8 to +13.7 mV       extracted  sign-off  tt, 3 sigma
-CMRR at 50 Hz                      70.7 dB least           extracted  sign-off  tt, 3 sigma
-Input node current                 +0.35, -0.32, -0.18 pA  extracted  sign-off  ss_cold, tt,
+Output offset                      -13.9 to +7.4 mV        extracted  sign-off  tt, 3 sigma
+CMRR at 50 Hz                      68.6 dB least           extracted  sign-off  tt, 3 sigma
+Input node current                 +0.35, -0.32, -0.23 pA  extracted  sign-off  ss_cold, tt,
                                                                                 ff_hot
-ECG-like record, correlation with  0.915, 0.901, 0.885     extracted  sign-off  tt, ss_cold,
+ECG-like record, correlation with  0.899, 0.909, 0.862     extracted  sign-off  tt, ss_cold,
 12 times the input                                                              ff_hot
-Model gain against transistors     within 0.013 dB         model      sign-off  every corner
+Model gain against transistors     within 0.009 dB         model      sign-off  every corner
 Layout rules LU.b and wide-line    0 violations            layout     sign-off  four blocks
 spacing
 ================================== ======================= ========== ========= ============
@@ -137,9 +138,9 @@ spacing
 The lower band edge stays within 0.40 to 0.69 Hz over the three corners, because the tune
 moves every stage's source-to-gate voltage with the corner. The thd bench starts from the
 operating point and runs for 2.4 s; the mean of out moves by a few millivolts under the test
-signal and has settled to within 0.23 mV/s by the end. On the ECG-like record the channel's
+signal and has settled to within 0.07 mV/s by the end. On the ECG-like record the channel's
 high-pass removes the 0.3 Hz baseline wander, which the correlation counts against it, so the
-correlation is 0.885 to 0.915 against the 0.95 of the ecg_shape row, which is open
+correlation is 0.862 to 0.909 against the 0.95 of the ecg_shape row, which is open
 (signoff/pending).
 
 .. figure:: gain.png
@@ -216,7 +217,7 @@ ss_cold      21.097 dB   21.084 dB   36.5 kHz     35.6 kHz     0.409 Hz     0.39
 ff_hot       21.220 dB   21.210 dB   121.8 kHz    128.4 kHz    0.664 Hz     0.689 Hz
 ============ =========== =========== ============ ============ ============ ============
 
-The model's columns come from the model bench of the sign-off run, the transistors' from the channel's ac bench on the extracted core in the
+The model's columns come from the model bench of the sign-off run, the transistors' from the channel's ac bench on the extracted blocks in the
 same bench. The model's band edges are those of its own equations linearised at the operating
 point. The pseudo-resistor's law is fitted over +-0.2 V from a DC sweep of one element with its
 tune from the reference, which covers the drop and the output swing; I_SAT is 4.0, 3.8 and

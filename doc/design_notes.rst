@@ -654,3 +654,25 @@ Drawn blocks: pseudo-resistors
   none of those figures by more than 0.1 mV or 0.01 dB. The layout script now lists every well's
   junction capacitance, and `make extract` adds it to Magic's netlist of cusp_pseudo, which the
   channel and the block's own configuration simulate.
+
+Drawn blocks: channel
+---------------------
+
+- **Model bench at ss_cold.** With the drawn reference the OTA gate deck's top level (inputs
+  fed at 0.56 V) failed its operating point at ss_cold, and the model_gain row had no value
+  there. A second start for the failing level does not help in ngspice, which keeps the
+  nodesets of the first parse through alterparam and reset. Start values for vcasc (0.9 V) and
+  nres (0.07 V), with vtune's raised from 0.05 to 0.15 V, converge at every level of the three
+  corners; four sets were tried, and the others each left one level unsolved at ss_cold or
+  ff_hot.
+- **ECG correlation.** The ecg row fell from 0.915, 0.901 and 0.885 (tt, ss_cold, ff_hot, OTA
+  alone drawn) to 0.899, 0.909 and 0.862 with the four blocks drawn, at unchanged band edges.
+  The chain's wells and grading are not the cause: at tt and ff_hot the drawn chain gives
+  0.899 and 0.863 with Magic's capacitance alone, and the chain's schematic with the other
+  blocks drawn gives 0.882 and 0.869 with the grading and 0.880 and 0.869 without it (ecg
+  bench, signoff sim). The part that the drawn array and reference take was not traced
+  further. The row was open before and stays in signoff/pending.
+- **vtune at the release.** With the drawn reference and chain the startup bench reads vtune
+  5.4, 16.6 and 0.0004 mV from its final value at the release of settle_n (tt, ss_cold, ff_hot),
+  against 0.5 mV or less on the schematics; every channel row is met, because the rest settles
+  within the band edge's own time after the release.

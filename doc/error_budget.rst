@@ -40,8 +40,8 @@ Input-referred, 0.5 Hz to 10 kHz, at tt, with the electrode resistors noiseless.
 bench also writes the noise summary by device, and its post step groups it (noise-split of
 bench/measure.py): each term is the root sum of squares of its devices' contributions,
 divided by the midband gain. The split by device needs the schematic's device names, so it
-comes from ``signoff sim signoff/channel.toml noise --schematic``; the extracted OTA keeps
-only its total.
+comes from ``signoff sim signoff/channel.toml noise --schematic``; the extracted blocks keep
+only their totals, and the reference adds 0.24 uVrms.
 
 ====================================== ========= ============ ============ ============
 Term                                   Budget    Revision 3   Schematic    Extracted
@@ -49,9 +49,9 @@ Term                                   Budget    Revision 3   Schematic    Extra
 Input pair, with its gate shot noise   5.2       4.81         4.89
 PMOS loads and mirrors M3 to M6        3.5       3.87         4.25
 NMOS output mirror M7/M8               1.2       1.57         1.51
-OTA in all                                       6.31         6.66         6.56
+OTA in all                                       6.31         6.66         6.60
 Pseudo-resistors and settle switches   1.8       2.10         3.17         3.13
-Channel                                6.5       6.64         7.37         7.26
+Channel                                6.5       6.64         7.37         7.29
 ====================================== ========= ============ ============ ============
 
 Figures in uVrms; the revision 3 column is extracted, except the first three lines, which are
@@ -98,17 +98,18 @@ at 1 kHz. Three terms add up:
 ========= ================== =============== ==================
 Corner    Shift under signal Excursion       Margin to 150 mV
 ========= ================== =============== ==================
-tt        -7.0 mV            123.5 mV        26.5 mV
-ss_cold   +0.3 mV            114.1 mV        35.9 mV
-ff_hot    -7.8 mV            123.3 mV        26.7 mV
+tt        -3.2 mV            117.2 mV        32.8 mV
+ss_cold   +1.5 mV            114.8 mV        35.2 mV
+ff_hot    -2.8 mV            117.2 mV        32.8 mV
 ========= ================== =============== ==================
 
 The thd bench starts from the operating point and takes the excursion over the last cycles of
-a 2.4 s run, when the mean drifts by at most 0.23 mV/s (thd bench, sign-off run). The shift is
+a 2.4 s run, when the mean drifts by at most 0.07 mV/s (thd bench, sign-off run). The shift is
 the mean at 2 s against the operating point's out. The gate-tuned stages do not rectify the
-swing by themselves; the shift comes from the last stage of the feedback chain, which carries
-most of the swing at 1 kHz because each stage's well loads its node (design notes). The
-random offset over 20 mismatch samples at tt is -19.8 to +13.7 mV at 3 sigma.
+swing by themselves. Each stage's well loads its node with about 27 fF, which would put most
+of the swing on the last stage of the feedback chain, so a grading MIM from each node to out
+holds every node at its share (design notes). The random offset over 20 mismatch samples at tt
+is -13.9 to +7.4 mV at 3 sigma.
 
 Power
 -----
@@ -123,7 +124,7 @@ Reference, output included     1.35 uA      1.38 uA (revision 2, ref_dc)
 Cascode bias                   0.10 uA      0.10 uA (design)
 Tune generator and followers   0.30 uA      0.16 uA (power bench, against 10.22 uW
                                             with revision 3's tune, 0.04 uA)
-Channel                        8.3 uA       10.37 uW, 8.6 uA (power bench)
+Channel                        8.3 uA       10.38 uW, 8.6 uA (power bench)
 ============================== ============ ===================================
 
 The reference is a constant-gm cell, so its current follows 1/R: ibias runs from 0.355 uA at

@@ -54,48 +54,54 @@ channel simulates that netlist.
 ## Results
 
 Every figure is from `signoff run signoff/channel.toml` (what `make test` runs) on revision 4,
-with cusp_ota simulated from its extracted layout and the other blocks from their schematics,
-at tt, ss_cold and ff_hot; where a row holds at every corner, the worst corner is named.
+with all four blocks simulated from their extracted layouts, at tt, ss_cold and ff_hot; where
+a row holds at every corner, the worst corner is named.
 
 | Row | Limit | Extracted | Where |
 |---|---|---|---|
 | Midband gain at 1 kHz | 20.0 to 22.0 dB | 21.08 to 21.21 dB | every corner |
-| Upper -3 dB frequency into 2 pF | at least 10 kHz | 35.6 kHz | ss_cold |
-| Input-referred noise, 0.5 Hz to 10 kHz | at most 8 uVrms | 7.26 uVrms | tt |
-| THD, 20 mVpp at 1 kHz | at most -50 dBc | -53.0 dBc | ff_hot |
-| Loop phase margin | at least 55 deg | 61.9 deg | ff_hot, settle_n low, ADC open |
-| Reference settling 50 us after the ramp | within 2 % | 9.1e-3 % | ss_cold, both start-up cases |
-| Reference settling at ss, 1.08 V, 70 C | within 2 % | 3.4e-4 % | ss_cold at 1.08 V, 70 C |
-| Supply power | at most 12 uW | 10.37 uW | tt |
+| Upper -3 dB frequency into 2 pF | at least 10 kHz | 34.9 kHz | ss_cold |
+| Input-referred noise, 0.5 Hz to 10 kHz | at most 8 uVrms | 7.29 uVrms | tt |
+| THD, 20 mVpp at 1 kHz | at most -50 dBc | -53.6 dBc | ff_hot |
+| Loop phase margin | at least 55 deg | 62.1 deg | ff_hot, settle_n low, ADC open |
+| Reference settling 50 us after the ramp | within 2 % | 1.0e-2 % | ss_cold, both start-up cases |
+| Reference settling at ss, 1.08 V, 70 C | within 2 % | 1.5e-3 % | ss_cold at 1.08 V, 70 C |
+| Supply power | at most 12 uW | 10.38 uW | tt |
 | Transient gain of the whole channel | 20.0 to 22.0 dB | 21.08 to 21.21 dB | every corner |
 | Gain over 20 mismatch samples | 20.0 to 22.0 dB | 21.15 to 21.16 dB | tt |
 | Gain just after settle_n release | 20.0 to 22.0 dB | 21.07 dB | ss_cold |
-| Output excursion at the 20 mVpp peaks | at most 150 mV | 123.5 mV | tt |
-| Drift of the mean in the thd bench, 2.2 to 2.4 s | at most 1 mV/s | 0.23 mV/s | ss_cold |
-| Lowest output at the peaks | at least 0.32 V | 0.377 V | tt |
-| Pair VDS | at least 120 mV | 191 mV | ff_hot |
+| Output excursion at the 20 mVpp peaks | at most 150 mV | 117.2 mV | ff_hot |
+| Drift of the mean in the thd bench, 2.2 to 2.4 s | at most 1 mV/s | 0.069 mV/s | ff_hot |
+| Lowest output at the peaks | at least 0.32 V | 0.383 V | ff_hot |
+| Pair VDS | at least 120 mV | 192 mV | ff_hot |
 | Pair VDS at ff, 1.08 V, 70 C | at least 120 mV | 171 mV | ff_hot at 1.08 V, 70 C |
-| Tail VDS | at least 100 mV | 292 mV | ss_cold |
-| Largest input shift | at most 250 mV | 42.5 mV | ss_cold |
-| Drop of xp and xm at ss_cold | at most 120 mV | 42.5 mV | ss_cold |
-| Shift of xp and xm at ff, 1.08 V, 70 C | at most 70 mV | 9.5 mV | ff_hot at 1.08 V, 70 C |
-| ECG-like record, correlation with 12 times the input | at least 0.95 | 0.885, **missed** | ff_hot (0.901 ss_cold, 0.915 tt) |
-| Model against transistors | within 0.3 dB | 0.013 dB | ss_cold |
-| Layout rules LU.b and wide-line spacing (own script) | no violation | 0 | drawn core |
+| Tail VDS | at least 100 mV | 293 mV | ss_cold |
+| Largest input shift | at most 250 mV | 42.2 mV | ss_cold |
+| Drop of xp and xm at ss_cold | at most 120 mV | 42.2 mV | ss_cold |
+| Shift of xp and xm at ff, 1.08 V, 70 C | at most 70 mV | 9.9 mV | ff_hot at 1.08 V, 70 C |
+| ECG-like record, correlation with 12 times the input | at least 0.95 | 0.862, **missed** | ff_hot (0.899 tt, 0.909 ss_cold) |
+| Model against transistors | within 0.3 dB | 0.009 dB | ff_hot |
+| Layout rules LU.b and wide-line spacing (own script) | no violation | 0 | four drawn blocks |
 | Lower -3 dB frequency (stretch) | at most 1 Hz | 0.40 to 0.69 Hz | ff_hot |
 | Lower -3 dB frequency at tt (stretch) | at most 0.5 Hz | 0.44 Hz | tt |
 | Lower -3 dB frequency at ff, 1.08 V, 70 C (stretch) | at most 1 Hz | 0.67 Hz | ff_hot at 1.08 V, 70 C |
-| Noise (stretch) | at most 6.5 uVrms | 7.26 uVrms, **missed** | tt |
-| Output offset, 3 sigma over mismatch (stretch) | none | -19.8 to +13.7 mV | tt |
-| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 70.7 dB least | tt |
+| Noise (stretch) | at most 6.5 uVrms | 7.29 uVrms, **missed** | tt |
+| Output offset, 3 sigma over mismatch (stretch) | none | -13.9 to +7.4 mV | tt |
+| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 68.6 dB least | tt |
 
 The current into the input node, read by the dc bench, is +0.35 pA at ss_cold, -0.32 pA at tt
-and -0.18 pA at ff_hot, and the gate-tuned chains shift the inputs by 42, 12 and 15 mV there.
+and -0.23 pA at ff_hot, and the gate-tuned chains shift the inputs by 42, 12 and 14 mV there.
 vtune, which sets every stage's source-to-gate voltage, is 0.25, 0.15 and 0.024 V.
 
-The open-loop gain of the drawn OTA into the channel's load is 45.85 dB at 1 kHz at its worst
-corner, against at least 45.4 dB (`signoff run signoff/ota.toml`, ss_cold), with zero DRC
-errors and an LVS match.
+Each drawn block is signed off on its own as well, with zero DRC errors, an LVS match and one
+row on the block alone at the three corners:
+
+| Configuration | Row | Limit | Figure |
+|---|---|---|---|
+| signoff/ota.toml | open-loop gain at 1 kHz into the channel's load | at least 45.4 dB | 45.85 dB (ss_cold) |
+| signoff/caps.toml | Cin/Cf of each side as a gain | 21.48 to 21.68 dB | 21.557 to 21.566 dB |
+| signoff/ref.toml | reference current into the OTA's bias diode | 0.32 to 1.10 uA | 0.355 (ss_cold) to 0.999 uA (ff_hot) |
+| signoff/pseudo.toml | chain resistance at zero bias | 29 to 66 Gohm | 37.2 Gohm least (ff_hot) |
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions
 and results with the source and run of each figure, the ADC interface (a track time of at
