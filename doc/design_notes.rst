@@ -674,5 +674,5 @@ Drawn blocks: channel
   further. The row was open before and stays in signoff/pending.
 - **vtune at the release.** With the drawn reference and chain the startup bench reads vtune
   5.4, 16.6 and 0.0004 mV from its final value at the release of settle_n (tt, ss_cold, ff_hot),
-  against 0.5 mV or less on the schematics; every channel row is met, because the rest settles
-  within the band edge's own time after the release.
+  against 0.5 mV or less on the schematics. Every channel row is met, gain_release among them
+  (21.07 dB at ss_cold just after the release), and out is within 10 mV of vcm at the release.
