@@ -212,16 +212,17 @@ files about 50 times faster after a 12 s build; at these lengths that is not nee
 ============ =========== =========== ============ ============ ============ ============
 Corner       Gain model  Gain trans. f_high model f_high trans f_low model  f_low trans.
 ============ =========== =========== ============ ============ ============ ============
-tt           21.168 dB   21.156 dB   64.5 kHz     64.1 kHz     0.441 Hz     0.442 Hz
-ss_cold      21.097 dB   21.084 dB   36.5 kHz     35.6 kHz     0.409 Hz     0.397 Hz
-ff_hot       21.220 dB   21.210 dB   121.8 kHz    128.4 kHz    0.664 Hz     0.689 Hz
+tt           21.148 dB   21.153 dB   63.8 kHz     62.5 kHz     0.439 Hz     0.442 Hz
+ss_cold      21.078 dB   21.081 dB   36.1 kHz     34.9 kHz     0.408 Hz     0.397 Hz
+ff_hot       21.198 dB   21.206 dB   120.0 kHz    124.3 kHz    0.661 Hz     0.687 Hz
 ============ =========== =========== ============ ============ ============ ============
 
-The model's columns come from the model bench of the sign-off run, the transistors' from the channel's ac bench on the extracted blocks in the
-same bench. The model's band edges are those of its own equations linearised at the operating
+The model's columns come from the model bench (``signoff sim signoff/channel.toml model`` at
+the three corners, on the four extracted blocks), the transistors' from the channel's ac bench
+in the same bench. The model's band edges are those of its own equations linearised at the operating
 point. The pseudo-resistor's law is fitted over +-0.2 V from a DC sweep of one element with its
 tune from the reference, which covers the drop and the output swing; I_SAT is 4.0, 3.8 and
-8.0 pA and V_SCALE 210, 190 and 308 mV at tt, ss_cold and ff_hot.
+7.4 pA and V_SCALE 210, 190 and 286 mV at tt, ss_cold and ff_hot.
 
 On the 8 s ECG-like record (tests/cases/ecg_beat.txt, 1.5 mV R waves at 72 beats a minute
 with 0.2 mV of baseline wander), with its noise on, the model's out has a mean of 0.5002 V and
