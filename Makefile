@@ -152,9 +152,14 @@ rules: layout
 
 # Magic extracts no well junction. The channel and cusp_pseudo's own configuration simulate
 # its extraction with the junction capacitance of its wells added, which layout/cusp_pseudo.py
-# lists beside its GDS.
+# lists beside its GDS. signoff extract on a configuration that names its own extraction writes
+# that one back, so Magic's is taken through a configuration without it.
 extract: netlist layout
-	signoff extract signoff/pseudo.toml cusp_pseudo
+	@printf '%s\n' 'kind = "analog"' 'kit = "ihp-sg13g2"' '[library]' 'cells = ["cusp_pseudo"]' \
+	  'layout = "build/layout/cusp_pseudo.gds"' 'schematic = "build/netlist/cusp_pseudo.spice"' > build/pseudo_magic.toml
+	signoff extract build/pseudo_magic.toml cusp_pseudo
+	@! grep -q '^Cwell' build/extracted/cusp_pseudo.spice \
+	  || { echo "extract: build/extracted/cusp_pseudo.spice already holds well junctions"; exit 1; }
 	@mkdir -p build/wells
 	awk 'FNR == NR { wells = wells $$0 "\n"; next } /^\.ends/ { printf "%s", wells } { print }' \
 	  build/layout/cusp_pseudo_wells.spice build/extracted/cusp_pseudo.spice > build/wells/cusp_pseudo.spice
