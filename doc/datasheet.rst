@@ -163,12 +163,12 @@ drawn from the kit's devices (a transmission gate of about 1 kohm at tt).
 ============ =================== =================== =======================
 Corner       Reset to 0 V        Reset to vdd        Source, run
 ============ =================== =================== =======================
-tt           11.71 us            11.71 us            extracted, datasheet
-ss_cold      21.50 us            21.48 us            extracted, datasheet
-ff_hot       4.95 us             4.97 us             extracted, datasheet
+tt           12.02 us            12.01 us            extracted, datasheet
+ss_cold      21.90 us            21.88 us            extracted, datasheet
+ff_hot       5.19 us             5.21 us             extracted, datasheet
 ============ =================== =================== =======================
 
-The ADC must track for at least 21.5 us. It must accept 0.35 to 0.65 V, vcm +- 150 mV, which
+The ADC must track for at least 21.9 us. It must accept 0.35 to 0.65 V, vcm +- 150 mV, which
 the output excursion row bounds for the 20 mVpp test signal. Beyond that range out stays
 linear, with the OTA's open-loop gain within 6 dB of its value at vcm, between the levels
 below (model, from the OTA block at each corner):

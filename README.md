@@ -105,7 +105,7 @@ row on the block alone at the three corners:
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions
 and results with the source and run of each figure, the ADC interface (a track time of at
-most 21.5 us into the 2 pF, at ss_cold) and the behavioural model.
+most 21.9 us into the 2 pF, at ss_cold) and the behavioural model.
 
 ## Use
 
