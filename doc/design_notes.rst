@@ -676,3 +676,17 @@ Drawn blocks: channel
   5.4, 16.6 and 0.0004 mV from its final value at the release of settle_n (tt, ss_cold, ff_hot),
   against 0.5 mV or less on the schematics. Every channel row is met, gain_release among them
   (21.07 dB at ss_cold just after the release), and out is within 10 mV of vcm at the release.
+
+Drawn blocks at the crossings
+-----------------------------
+
+``make crossings`` was run once on the four extracted blocks: slow at 1.08 and 1.32 V and
+70 C, fast at 1.32 V and 0 C and at 1.08 V and 70 C, and each process with the other extreme
+of the passives. Every binding row holds except the pair's VDS with fast devices and wcs
+passives: 116.6 mV at 1.32 V, 70 C and 106.8 mV at 1.08 V, 70 C against 120 mV, as with the
+OTA alone drawn, because the lower reference current lowers vcasc there. It stays in
+signoff/pending. The startup bench, which stopped on its time step at that corner before, now
+runs through (reference error 3.9e-4 %). The least figures at the crossings are a phase margin
+of 60.4 degrees (fast, 1.32 V, 0 C), THD of -55.0 dBc (fast, 1.08 V, 70 C), an excursion of
+117.6 mV and a drift of 0.12 mV/s (slow, 1.08 V, 70 C). The OTA's own configuration was not
+run at the crossings again, because the OTA has not changed.
