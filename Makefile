@@ -124,10 +124,15 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/cusp_*.py))
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder and deletes them after loading, so two layouts built at once (the faults check builds
+# its copies side by side) break each other. Each run gets a temporary folder of its own.
 layout:
 	@mkdir -p build/layout
 	@for block in $(DRAWN); do \
-	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$block.py || exit 1; \
+	  scratch=$$(mktemp -d) || exit 1; \
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$block.py; status=$$?; \
+	  rm -rf $$scratch; [ $$status = 0 ] || exit 1; \
 	done
 
 drc: layout rules

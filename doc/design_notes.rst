@@ -676,6 +676,11 @@ Drawn blocks: channel
   5.4, 16.6 and 0.0004 mV from its final value at the release of settle_n (tt, ss_cold, ff_hot),
   against 0.5 mV or less on the schematics. Every channel row is met, gain_release among them
   (21.07 dB at ss_cold just after the release), and out is within 10 mV of vcm at the release.
+- **Two layouts built at once.** The faults check builds its patched copies side by side, and
+  one build of the reference stopped in the kit's PCell library with a missing
+  /tmp/via_stack_code_pre.py. The library writes its preprocessed modules under fixed names in
+  the temporary folder and deletes them once loaded, so a second KLayout run loses the file.
+  `make layout` gives every KLayout run a temporary folder of its own (TMPDIR).
 
 Drawn blocks at the crossings
 -----------------------------
