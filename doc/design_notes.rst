@@ -652,7 +652,7 @@ Drawn blocks: pseudo-resistors
   the grading gave a mean shift of -3.1, 1.3 and -2.2 mV, out_range 117 mV and THD -53.7 dBc at
   ff_hot. The followers' p-well windows add about 63 fF from g to vfollow; adding them changed
   none of those figures by more than 0.1 mV or 0.01 dB. The layout script now lists every well's
-  junction capacitance, and `make extract` adds it to Magic's netlist of cusp_pseudo, which the
+  junction capacitance, and ``make extract`` adds it to Magic's netlist of cusp_pseudo, which the
   channel and the block's own configuration simulate.
 
 Drawn blocks: channel
@@ -680,7 +680,7 @@ Drawn blocks: channel
   one build of the reference stopped in the kit's PCell library with a missing
   /tmp/via_stack_code_pre.py. The library writes its preprocessed modules under fixed names in
   the temporary folder and deletes them once loaded, so a second KLayout run loses the file.
-  `make layout` gives every KLayout run a temporary folder of its own (TMPDIR).
+  ``make layout`` gives every KLayout run a temporary folder of its own (TMPDIR).
 
 Drawn blocks at the crossings
 -----------------------------
