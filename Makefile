@@ -103,7 +103,8 @@ char: netlist
 
 # CHECKS
 
-test: unit rules signoff pending
+# Our rule script runs on the four blocks inside the channel's sign-off (layout_rules row).
+test: unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

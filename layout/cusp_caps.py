@@ -3,6 +3,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import drawing  # noqa: E402
+
 # UNIT CELL
 # The ring's dummies are narrow strips, because full units there would put 201,500 um2 of
 # MIM in the block, over the 174,800 um2 of MIM.gR. At 10.6 um the PCell keeps their top
@@ -264,14 +267,4 @@ for net, y in bus_y.items():
     label("metal3", net, bus_left, y - BUS / 2, bus_left + 1.5, y + BUS / 2)
 
 # OUTPUT
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-bounds = top.dbbox()
-print("cusp_caps: %.2f um x %.2f um, written to %s" % (bounds.width(), bounds.height(), OUTPUT))
-
-view = pya.LayoutView()
-view.load_layout(OUTPUT, "sg13g2")
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(OUTPUT.replace(".gds", ".png"), 1600, int(1600 * bounds.height() / bounds.width()) + 40)
+drawing.finish(layout, top, OUTPUT)

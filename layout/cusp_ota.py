@@ -4,6 +4,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import drawing  # noqa: E402
+
 # DEVICE SIZES
 # Schematic values (total width and length in um, fingers). Each device is drawn as two
 # equal units, so every finger count must be even.
@@ -375,28 +378,9 @@ for net, side in INNER.items():
     top.shapes(layer["metal3"]).insert(pya.DText(net, pya.DTrans(x, track_y[channel][net])))
 
 # LATCH-UP
-# The kit's LU.b passes an N+ area once any part of it is near a tie, so every part of
-# every N+ and P+ area is measured here against the 20 um of LU.a and LU.b.
-def drawn(name):
-    return pya.Region(top.begin_shapes_rec(layer[name])).merged()
-
-
-active, implant, well = drawn("activ"), drawn("psd"), drawn("nwell")
-limit = round(20.0 / layout.dbu)
-far_n = ((active - implant) - well) - ((active & implant) - well).sized(limit)
-far_p = ((active & implant) & well) - ((active - implant) & well).sized(limit)
-if not (far_n.is_empty() and far_p.is_empty()):
-    fail("%d N+ and %d P+ areas lie more than 20 um from a tie" % (far_n.count(), far_p.count()))
+far_n, far_p = drawing.far_from_ties(layout, top)
+if far_n or far_p:
+    fail("%d N+ and %d P+ areas lie more than 20 um from a tie" % (far_n, far_p))
 
 # OUTPUT
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-bounds = top.dbbox()
-print("cusp_ota: %.2f um x %.2f um, written to %s" % (bounds.width(), bounds.height(), OUTPUT))
-
-view = pya.LayoutView()
-view.load_layout(OUTPUT, "sg13g2")
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(OUTPUT.replace(".gds", ".png"), 1600, int(1600 * bounds.height() / bounds.width()) + 40)
+drawing.finish(layout, top, OUTPUT)

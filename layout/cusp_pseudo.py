@@ -3,6 +3,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import drawing  # noqa: E402
+
 # DEVICE SIZES
 # Width and length in um, as in the schematic.
 STAGE_PMOS = (0.15, 10.0)   # MA, MB
@@ -353,6 +356,11 @@ label("metal3", "vtune", stage_x[0] + stage_width / 2 - 0.3, VTUNE_Y - TRACK / 2
 tap("p", 0.0, SUBSTRATE_BAR, right_end, SUBSTRATE_BAR + TIE)
 label("metal1", "vss", 0.0, SUBSTRATE_BAR, TIE, SUBSTRATE_BAR + TIE)
 
+# LATCH-UP
+far_n, far_p = drawing.far_from_ties(layout, top)
+if far_n or far_p:
+    fail("%d N+ and %d P+ areas lie more than 20 um from a tie" % (far_n, far_p))
+
 # JUNCTIONS OUT
 def junction(coefficient, bias):
     value, grading, potential = coefficient
@@ -376,14 +384,4 @@ with open(WELLS, "w") as handle:
     handle.write("\n".join(lines) + "\n")
 
 # OUTPUT
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-bounds = top.dbbox()
-print("cusp_pseudo: %.2f um x %.2f um, written to %s" % (bounds.width(), bounds.height(), OUTPUT))
-
-view = pya.LayoutView()
-view.load_layout(OUTPUT, "sg13g2")
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(OUTPUT.replace(".gds", ".png"), 1600, int(1600 * bounds.height() / bounds.width()) + 40)
+drawing.finish(layout, top, OUTPUT)
