@@ -75,12 +75,12 @@ def flatten(path, root):
     return lines
 
 
-def write_deck(folder, name, template_lines, params):
+def write_deck(folder, name, template_lines, params, netlist=None):
     """Title line, the corner's header and cells, the parameters, then the template's body."""
     body = list(template_lines)
     deck = [body[0],
             f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
+            f".include {netlist or os.environ['SIGNOFF_NETLIST']}"]
     deck += [f".param {key}={value!r}" for key, value in params.items()]
     deck += [line for line in body[1:] if not line.lower().startswith(".param ") or not params]
     path = os.path.join(folder, name + ".spice")
@@ -89,9 +89,9 @@ def write_deck(folder, name, template_lines, params):
     return path
 
 
-def run_deck(folder, name, template, params=None, figures=()):
+def run_deck(folder, name, template, params=None, figures=(), netlist=None):
     lines = flatten(os.path.join(ROOT, template), ROOT)
-    deck = write_deck(folder, name, lines, params or {})
+    deck = write_deck(folder, name, lines, params or {}, netlist)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
     if not os.path.isfile(os.path.join(folder, ".spiceinit")):
         shutil.copy(os.path.join(kit, ".spiceinit"), os.path.join(folder, ".spiceinit"))
