@@ -68,7 +68,7 @@ corners: extract
 
 # Crossings that the ranges allow, run once outside CI on the extracted core: slow and
 # fast at both supplies and temperatures, and the passives against the transistors.
-CROSSING_BENCHES := ac dc thd loop startup release cmrr tran
+CROSSING_BENCHES := ac dc thd loop servo startup release cmrr tran
 CROSSINGS := ss_cold:vdd=1.08,1.32:temp=70 ff_hot:vdd=1.32:temp=0 ff_hot:vdd=1.08:temp=70 ss_passives_bcs:: ff_passives_wcs::
 
 crossings: extract

@@ -35,7 +35,8 @@ under signal and the odd-symmetric stage does not rectify the output swing. Rps 
 inputs at DC, carries the pair's gate current, and with Cf sets the lower band edge. A servo in
 the reference sets vtune from a replica device at 0.1 nA, less an off device's leakage that
 matters only at fast and hot, so that each chain is about 55 Gohm at tt; vtune runs from
-0.024 V at ff_hot to 0.25 V at ss_cold.
+0.024 V at ff_hot to 0.25 V at ss_cold. A 97 fF Miller capacitor across the servo amplifier
+makes the replica node the servo's dominant pole.
 The settle switch across each Rps (1.0 to 2.6 Mohm) is closed while settle_n is low, so the
 inputs settle within the 500 us hold after power-up instead of over the seconds that Rps
 alone would take. Every block is drawn and extracted (figures 4 to 7).
@@ -98,8 +99,7 @@ Electrodes                           51 kohm in parallel with 47 nF each, with h
                                      offsets of up to 0.3 V
 Load                                 the ADC's 2 pF behind its sampling switch
 settle_n                             low for 500 us from the end of the supply ramp; the
-                                     tune is then within 17 mV of its final value at
-                                     ss_cold (5.4 mV at tt) and settles after the release
+                                     tune is then within 0.02 mV of its final value
 Signal                               up to 20 mVpp differential for -50 dBc THD
 ==================================== ===================================================
 
@@ -118,19 +118,20 @@ Lower -3 dB frequency              0.40 Hz                 extracted  sign-off  
 Input noise, 0.5 Hz to 10 kHz      7.29 uVrms              extracted  sign-off  tt
 THD, 20 mVpp at 1 kHz              -53.6 dBc worst         extracted  sign-off  ff_hot
 Loop phase margin                  62.1 deg least          extracted  sign-off  ff_hot
-Reference settling, 50 us after    within 1.0e-2 %         extracted  sign-off  every corner
+Tune servo phase margin            75.4 deg least          extracted  sign-off  ss_cold
+Reference settling, 50 us after    within 2.4e-2 %         extracted  sign-off  every corner
 the supply ramp
 Supply power                       10.38 uW                extracted  sign-off  tt
 Output excursion, 20 mVpp          117 mV from vcm         extracted  sign-off  ff_hot
 Mean shift under the 20 mVpp test  -3.2, 1.5, -2.8 mV      extracted  sign-off  tt, ss_cold,
                                                                                 ff_hot
-Output offset                      -13.9 to +7.4 mV        extracted  sign-off  tt, 3 sigma
-CMRR at 50 Hz                      68.6 dB least           extracted  sign-off  tt, 3 sigma
+Output offset                      -14.5 to +7.7 mV        extracted  sign-off  tt, 3 sigma
+CMRR at 50 Hz                      68.8 dB least           extracted  sign-off  tt, 3 sigma
 Input node current                 +0.35, -0.32, -0.23 pA  extracted  sign-off  ss_cold, tt,
                                                                                 ff_hot
-ECG-like record, correlation with  0.899, 0.909, 0.862     extracted  sign-off  tt, ss_cold,
+ECG-like record, correlation with  0.896, 0.909, 0.862     extracted  sign-off  tt, ss_cold,
 12 times the input                                                              ff_hot
-Model gain against transistors     within 0.009 dB         model      sign-off  every corner
+Model gain against transistors     within 0.008 dB         model      sign-off  every corner
 Layout rules LU.b and wide-line    0 violations            layout     sign-off  four blocks
 spacing
 ================================== ======================= ========== ========= ============
@@ -251,7 +252,7 @@ Block        Size                 Row of its own configuration, worst corner
 ============ ==================== ===================================================
 cusp_ota     228.48 x 58.60 um    open-loop gain at 1 kHz 45.85 dB (at least 45.4)
 cusp_caps    597.86 x 307.64 um   Cin/Cf as a gain 21.557 dB (21.48 to 21.68)
-cusp_ref     305.38 x 110.83 um   current into the OTA's bias diode 0.355 uA
+cusp_ref     313.84 x 105.22 um   current into the OTA's bias diode 0.355 uA
                                   (0.32 to 1.10 uA)
 cusp_pseudo  116.64 x 28.23 um    chain resistance at zero bias 37.2 Gohm (29 to 66)
 ============ ==================== ===================================================
@@ -268,8 +269,9 @@ over another net's plates, and the bottom plates are on the driven side.
 
 The reference draws the 1:8 pair as D B B A B B | B B A B B D, R1 as eight straight rhigh units
 with a dummy at each end, and the PMOS mirror as single fingers about one centroid. The two
-halves of the replica MRB face one channel that carries the replica node alone, and MFR sits in
-an isolated p-well.
+halves of the replica MRB face one channel that carries the replica node alone, the servo's
+Miller capacitor stands past the end of the servo's row between that channel and vtune's track,
+and MFR sits in an isolated p-well.
 
 The pseudo-resistor is one row: the settle switch at the a end, then four stages, each MA, its
 n-tap and MB in an n-well on the stage's common node. The followers sit in p-well windows of

@@ -474,9 +474,10 @@ gates held vtune below it. Finding a way to hold the gates there took most of th
   its follower's gate is on vcm.
 - **The servo oscillated with 0.6 pF.** The servo's crossover sat far above the replica node's
   and the replica gate's poles, and vtune swung by 100 mV in the startup bench. A 5 pF
-  capacitor makes vtune the dominant pole, and a tail of 4 nA at ss_cold (7 nA at tt) still
-  slews it within the hold; vtune is then within 0.5 mV of its final value at the release of
-  settle_n at every corner (startup bench, sign-off run).
+  capacitor made vtune the dominant pole, and a tail of 4 nA at ss_cold (7 nA at tt) still
+  slewed it within the hold; vtune was then within 0.5 mV of its final value at the release of
+  settle_n at every corner (startup bench). That servo still had too little phase margin, which
+  no bench measured then (Tune servo stability).
 - **The swing gathers on the last stage.** Each stage's n-well loads its node with about 5 fF
   to the substrate, so at 1 kHz the swing divides unevenly along the chain and the stage
   next to out carries most of it. That stage conducts less on average and the mean of out
@@ -676,6 +677,7 @@ Drawn blocks: channel
   5.4, 16.6 and 0.0004 mV from its final value at the release of settle_n (tt, ss_cold, ff_hot),
   against 0.5 mV or less on the schematics. Every channel row is met, gain_release among them
   (21.07 dB at ss_cold just after the release), and out is within 10 mV of vcm at the release.
+  The servo's Miller capacitor has since removed this error (Tune servo stability).
 - **Two layouts built at once.** The faults check builds its patched copies side by side, and
   one build of the reference stopped in the kit's PCell library with a missing
   /tmp/via_stack_code_pre.py. The library writes its preprocessed modules under fixed names in
@@ -695,3 +697,52 @@ runs through (reference error 3.9e-4 %). The least figures at the crossings are 
 of 60.4 degrees (fast, 1.32 V, 0 C), THD of -55.0 dBc (fast, 1.08 V, 70 C), an excursion of
 117.6 mV and a drift of 0.12 mV/s (slow, 1.08 V, 70 C). The OTA's own configuration was not
 run at the crossings again, because the OTA has not changed.
+
+Tune servo stability
+--------------------
+
+The servo bench breaks the tune servo at the gates of MKR in a copy of the extracted cusp_ref,
+inside the whole channel with settle_n high and the ADC connected, and takes the loop gain by
+double injection there. On the servo as first drawn, with 5 pF from vtune to vss as its
+dominant pole, it gave 9.9 deg at 7.6 kHz (tt), 14.6 deg at 5.9 kHz (ss_cold) and 86.0 deg
+(ff_hot), and 9.0 deg at ff, 1.32 V, 0 C (servo bench, signoff sim at tt, ss and ff with both
+supplies and temperatures). Only the hot fast corners passed, where vtune sits on its floor
+with MS4 in triode and the loop gain at DC is about 2. The startup bench had not shown it,
+because it reads vtune only at the release and a ringing that decays within 2 ms passes.
+
+- **Cause.** At tt the 32 fingers of MRB carry 0.12 nA with 67 mV across them, where each has
+  more output conductance than a saturated device, so the replica node sees about 0.4 nS and
+  a gain of 9.6 from grep. Its 33 fF of wiring and gates put a pole near 2.5 kHz, under the
+  servo's crossover. grep is not the cause: MFR's 10 nA give it a pole near 160 kHz (operating
+  point of the servo bench at tt, with the extracted capacitance).
+- **A larger capacitor on vtune does not reach 55 deg.** With the servo pair in weak inversion,
+  vtune's slew rate and the loop's crossover both follow the tail current over the capacitor,
+  and the replica's gain of 9.6 raises the crossover by that factor. Four times the capacitor
+  (20 pF) gave 25.6 deg at 3.7 kHz at tt and 32.9 deg at ss_cold (servo bench on a copy of the
+  extraction). Bringing the crossover below the replica node's pole would take about 100 pF,
+  which slews vtune at 0.06 mV/us, too slow for the 500 us hold.
+- **Fix: Miller compensation.** CT1 is gone, and CC1, a 97 fF cmim (8 by 8 um), joins vtune to
+  the replica node across the servo amplifier. The replica node becomes the dominant pole, the
+  crossover falls to the replica's transconductance over CC1, about 6 kHz, and the pole at
+  vtune splits off to some tens of kilohertz. The servo bench gives 79.0, 75.4 and 115.6 deg
+  (tt, ss_cold, ff_hot, sign-off run) and 75.4 deg least over the twelve corners of both
+  supplies and temperatures. Over ten mismatch seeds it gives 77.7 to 79.3 deg at tt and 74.9 to
+  77.2 deg at ff, 1.32 V, 0 C. At sf, 1.08 V, 0 C, a skewed corner outside the specification's,
+  it gives 62.7 to 65.7 deg, where the first servo gave 1.0 deg (signoff sim).
+- **The cmim's series resistor on the replica node.** The first drawing put CC1's top plate on
+  the replica node. The kit's cmim model puts its 55 mohm series resistor on that plate, and the
+  operating point failed at ss at 0 C (1.08 and 1.32 V) and at 1.32 V, 70 C (servo bench). With
+  the top plate on vtune and the bottom plate on the replica node every corner converges.
+- **Start-up.** vtune now slews at MT4's current over CC1, about 1.2 mV/us, close to the
+  1.4 mV/us that the tail gave into 5 pF, and settles with a time constant of about 30 us. At the
+  release of settle_n vtune is within 0.005, 0.010 and 0.0007 mV of its final value (tt,
+  ss_cold, ff_hot) and 0.016 mV at ss, 1.08 V, 70 C, where it was 5.4, 16.6, 0.0004 and
+  9.5 mV. The reference error 50 us after the ramp rose from 1.0e-2 to 2.4e-2 % at ss_cold
+  (startup bench, sign-off run).
+- **Drawing.** CC1 stands level with the servo's row, past its right-hand end, between the
+  replica node's channel and vtune's track above the row, so the replica node still keeps to
+  its one channel. The block is 313.84 by 105.22 um, and holds 3,300 um2 less MIM.
+- **The rest of the channel.** Every other row is met as before. The figures that moved are
+  the ECG correlation at tt (0.899 to 0.896), the thd bench's drift at ff_hot (0.069 to
+  0.064 mV/s) and the output offset over mismatch (-14.5 to +7.7 mV at 3 sigma), from the
+  sign-off run.

@@ -4,11 +4,11 @@ Design review
 The plan was reviewed before design by readers who had no part in it and worked concrete cases
 through it: headroom, range, stability and start-up at the worst corner with real loads, the
 budgets, and the CI time. Later readings of the first build and of revisions 2 and 3 of the
-plan added cases 14 to 28, the review of revision 4 cases 29 to 34, and the drawing of the
-capacitor array, the pseudo-resistors and the reference cases 35 to 38. Each row gives the
-failing case, its severity, the fix, what covers it and its result now. Results are from
-``signoff run signoff/channel.toml`` with all four blocks drawn and extracted, unless the row
-names another run.
+plan added cases 14 to 28, the review of revision 4 cases 29 to 34, the drawing of the
+capacitor array, the pseudo-resistors and the reference cases 35 to 38, and the servo bench
+case 39. Each row gives the failing case, its severity, the fix, what covers it and its result
+now. Results are from ``signoff run signoff/channel.toml`` with all four blocks drawn and
+extracted, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ names another run.
      - settle_pct is a magnitude, tested from both sides; the model's gain error will be one
        too
      - startup bench and its tests; model bench when built
-     - Reference error below 1.0e-2 % at every corner; model within 0.009 dB
+     - Reference error below 2.5e-2 % at every corner; model within 0.008 dB
    * - 12
      - With settle_n low the loop has beta near 1 and drives Cin, and its phase margin falls
      - high
@@ -144,7 +144,7 @@ names another run.
      - medium
      - Offset is a line of the output range budget (error budget)
      - offset_spread; error budget
-     - -13.9 to +7.4 mV at 3 sigma (tt); systematic -1.4 mV at ss_cold from the two drops
+     - -14.5 to +7.7 mV at 3 sigma (tt); systematic -1.4 mV at ss_cold from the two drops
    * - 19
      - The rectification shift does not scale with Cf: 169 mV at ss_cold
      - high
@@ -158,7 +158,7 @@ names another run.
      - Revision 4: the thd bench starts from its operating point and runs for 2.4 s, long enough
        for the chains' time constant of up to 0.4 s; no replica and no correction run
      - row out_settled (drift at most 1 mV/s)
-     - 0.023, 0.041, 0.069 mV/s between 2.2 and 2.4 s (tt, ss_cold, ff_hot)
+     - 0.022, 0.043, 0.064 mV/s between 2.2 and 2.4 s (tt, ss_cold, ff_hot)
    * - 21
      - The pair's drain at 1.08 V and 70 C with the inputs lifted by leakage
      - medium
@@ -234,8 +234,8 @@ names another run.
        off device's leakage, servoed in well under the hold. The replica of the input node is
        weighed in the tune deck and not built
      - startup bench at every corner (vtune's error at the release of settle_n); tune deck
-     - vtune within 5.4, 16.6 and 0.0004 mV of its final value at release (tt, ss_cold, ff_hot)
-       with the drawn reference, against 0.5 mV on its schematic (case 37)
+     - vtune within 0.005, 0.010 and 0.001 mV of its final value at release (tt, ss_cold,
+       ff_hot) with the drawn reference (case 39)
    * - 31
      - A one-signed floor fails when the node current reverses, and the replica then rails
      - high
@@ -254,7 +254,7 @@ names another run.
        scratch copy
      - thd bench from its operating point, 2.4 s; rows out_settled and out_range; pseudo-resistor
        stage deck
-     - Drift 0.023, 0.041, 0.069 mV/s and mean shift under the swing -3.2, 1.5, -2.8 mV (tt,
+     - Drift 0.022, 0.043, 0.064 mV/s and mean shift under the swing -3.2, 1.5, -2.8 mV (tt,
        ss_cold, ff_hot), with the chain graded (case 35)
    * - 33
      - The stack at ff, 1.08 V, 70 C does not close once a lift is added: (VSG3 - VGS1) + VDS of
@@ -300,11 +300,10 @@ names another run.
        is released at ss_cold
      - medium
      - The replica MRB is drawn as two halves facing one channel that carries the replica node
-       alone (100 fF to 28 fF of wiring); the rest settles after the release. More replica
-       current or a longer hold would remove it; neither is built
+       alone (100 fF to 28 fF of wiring), and the servo's Miller capacitor (case 39) makes it
+       the dominant pole
      - startup bench (vtune_error_mv, printed, no row)
-     - 16.6 mV at ss_cold and 5.4 mV at tt at release (0.47 mV on the schematic); every
-       channel row met
+     - 0.010 mV at ss_cold and 0.005 mV at tt at release; every channel row met
    * - 38
      - The xp and xm top-plate nets couple through the array's TopMetal1 tracks and plates
      - low
@@ -312,6 +311,12 @@ names another run.
      - ac bench, row bandwidth
      - Upper band edge 62.5 kHz at tt against 64.1 kHz with the array's schematic; 34.9 kHz at
        ss_cold
+   * - 39
+     - Tune servo margin 9.9 to 14.6 deg; the replica node's pole lies below the crossover
+     - high
+     - 97 fF Miller capacitor, vtune to replica node, replaces 5 pF on vtune
+     - servo bench; row servo_phase_margin
+     - 75.4 deg least (ss_cold)
 
 Consistent on review: the gain window, the cmim ratio mismatch, the power budget, the
 bandwidth margin, the noise budget's root sum of squares and the CI time. The whole sign-off

@@ -109,7 +109,7 @@ the mean at 2 s against the operating point's out. The gate-tuned stages do not 
 swing by themselves. Each stage's well loads its node with about 27 fF, which would put most
 of the swing on the last stage of the feedback chain, so a grading MIM from each node to out
 holds every node at its share (design notes). The random offset over 20 mismatch samples at tt
-is -13.9 to +7.4 mV at 3 sigma.
+is -14.5 to +7.7 mV at 3 sigma.
 
 Power
 -----

@@ -384,12 +384,14 @@ for groups in ROWS:
 # nets reached from both rows, then nets reached only from the row above, so a stub from one
 # side never crosses the end of a stub from the other at another net. Where two such stubs
 # of nets of both kinds stand at one x, the net from below takes the lower track. The
-# capacitor stands beside the narrower rows from CAP_CHANNEL up, and its pins come down into
-# that channel.
-CAP_PINS = [("vtune", 10.0), ("vss", 30.0)]
-CAP_SIZE = 58.0
-CAP_CHANNEL = 3
-cap_x = snap(max(row.right for row in rows[CAP_CHANNEL:]) + GROUP_GAP + 1.0)
+# Miller capacitor stands level with the servo's row, past its right-hand end, so its bottom
+# plate comes down to the replica node's track in the channel below that row and its top
+# plate goes up to vtune's in the channel above. A pin is (net, x offset, channel, direction,
+# plate).
+CAP_SIZE = 8.0
+CAP_ROW = 1
+CAP_PINS = [("replica", 2.0, CAP_ROW, -1, "bottom"), ("vtune", 6.0, CAP_ROW + 1, 1, "top")]
+cap_x = snap(rows[CAP_ROW].right + GROUP_GAP + 1.0)
 
 
 def shared_order(shared, lower, upper):
@@ -414,8 +416,9 @@ channels = []
 for index in range(len(rows) + 1):
     lower = [] if index == 0 else [pin for pin in rows[index - 1].pins if pin[3] > 0]
     upper = [] if index == len(rows) else [pin for pin in rows[index].pins if pin[3] < 0]
-    if index == CAP_CHANNEL:
-        upper += [(net, cap_x + offset, 0, -1) for net, offset in CAP_PINS]
+    for net, offset, channel, direction, _ in CAP_PINS:
+        if channel == index:
+            (lower if direction > 0 else upper).append((net, cap_x + offset, 0, direction))
     below, above = {pin[0] for pin in lower}, {pin[0] for pin in upper}
     slots = []
     for net in sorted(below - above) + shared_order(below & above, lower, upper) + sorted(above - below):
@@ -455,24 +458,42 @@ for index, (row, base) in enumerate(zip(rows, row_y)):
         stubs.append((index + 1 if direction > 0 else index, net, x, y + base, direction))
 
 # CAPACITOR
-# Its top plate leaves on TopMetal1 to a Metal5 island, its bottom plate on a Metal5 tab;
-# both go down to Metal2 on stacked vias.
-cap_y = snap(channel_top[CAP_CHANNEL] + 6.5)
-cap = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % CAP_SIZE, "l": "%gu" % CAP_SIZE})
-top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(cap_x, cap_y)))
-for net, offset in CAP_PINS:
-    x, y = cap_x + offset, cap_y - 5.4
-    if net == "vtune":
-        box("topmetal1", x - 1.0, cap_y - 4.3, x + 1.0, cap_y + 1.0)
-        box("metal5", x - 1.3, cap_y - 6.0, x + 1.3, cap_y - 3.0)
-        square("topvia1", x, cap_y - 3.6, 0.42)
+# The top plate leaves on TopMetal1 to a Metal5 island, the bottom plate on a Metal5 tab, each
+# away from the capacitor, and both reach Metal2 on stacked vias. The top plate goes to vtune
+# because the cmim model puts its 55 mohm series resistor there, and with that resistor on the
+# replica node, a node of a few hundred picosiemens, the operating point at ss_cold fails.
+def cap_pin(x, edge, direction, plate):
+    def at(offset):
+        return edge + direction * offset
+
+    if plate == "top":
+        box("topmetal1", x - 1.0, at(-1.0), x + 1.0, at(3.3))
+        box("metal5", x - 1.3, at(2.0), x + 1.3, at(4.0))
+        square("topvia1", x, at(2.6), 0.42)
+        y = at(3.4)
     else:
-        box("metal5", x - 0.5, cap_y - 6.0, x + 0.5, cap_y - 0.3)
+        box("metal5", x - 0.5, at(-0.3), x + 0.5, at(2.6))
+        y = at(2.0)
     for via, metal in (("via4", "metal4"), ("via3", "metal3"), ("via2", None)):
         square(via, x, y, 0.19)
         if metal:
             square(metal, x, y, 0.5)
-    stubs.append((CAP_CHANNEL, net, x, y, -1))
+    return y
+
+
+# The capacitor sits midway between the lowest and highest places that keep each via stack
+# 1 um from its track.
+low = track_y[CAP_ROW]["replica"] + 1.0 + 2.0
+high = track_y[CAP_ROW + 1]["vtune"] - 1.0 - 3.4 - CAP_SIZE
+if low > high:
+    fail("the capacitor does not fit between the replica and vtune tracks")
+cap_y = snap((low + high) / 2)
+cap = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % CAP_SIZE, "l": "%gu" % CAP_SIZE})
+top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(cap_x, cap_y)))
+for net, offset, channel, direction, plate in CAP_PINS:
+    x = cap_x + offset
+    y = cap_pin(x, cap_y + CAP_SIZE if direction > 0 else cap_y, direction, plate)
+    stubs.append((channel, net, x, y, direction))
 
 # STUBS, TRACKS AND TRUNKS
 for channel, net, x, _, direction in stubs:

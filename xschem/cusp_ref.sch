@@ -188,7 +188,7 @@ C {lab_pin.sym} 3020 -70 0 0 {name=l1028 sig_type=std_logic lab=servo_tail}
 C {lab_pin.sym} 2980 -100 0 0 {name=l1029 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 3020 -130 0 0 {name=l1030 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 -100 0 0 {name=l1031 sig_type=std_logic lab=vdd}
-T {tail, 7 nA at tt and 4 nA at ss_cold: slews vtune within the settle_n hold} 3040 -160 0 0 0.2 0.2 {}
+T {tail, 7 nA at tt and 4 nA at ss_cold: sets the pole at vtune} 3040 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=MS1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 130 0 0 {name=l1032 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2980 100 0 0 {name=l1033 sig_type=std_logic lab=replica}
@@ -213,11 +213,14 @@ C {lab_pin.sym} 2980 300 0 0 {name=l1045 sig_type=std_logic lab=servo_mirror}
 C {lab_pin.sym} 3020 330 0 0 {name=l1046 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 300 0 0 {name=l1047 sig_type=std_logic lab=vss}
 T {NMOS loads: vtune swings down to tens of millivolts at ff_hot} 3040 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 300 0 0 {name=CT1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 300 0 0 {name=CC1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 270 0 0 {name=l1048 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 3600 330 0 0 {name=l1049 sig_type=std_logic lab=vss}
-T {5 pF: the servo's dominant pole, below the replica node's and
-the replica gate's poles at every corner} 3640 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3600 330 0 0 {name=l1049 sig_type=std_logic lab=replica}
+T {97 fF Miller capacitor across the servo amplifier: the replica node
+becomes the dominant pole and vtune's moves far above the crossover.
+MT4's current through it slews vtune within the settle_n hold. Top plate
+on vtune: the model's series resistor on the replica node fails the
+operating point at ss_cold.} 3640 270 0 0 0.2 0.2 {}
 T {follower drain supply} 3900 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 100 0 0 {name=MV1 l=8u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 130 0 0 {name=l1050 sig_type=std_logic lab=vfollow}

@@ -31,7 +31,7 @@ a servo in cusp_ref sets vtune from a replica so that each chain is about 55 Goh
 
 | Block | File | Contents |
 |---|---|---|
-| cusp_ref | xschem/cusp_ref.sch, layout/cusp_ref.py | beta-multiplier constant-gm reference, rhigh as eight unit segments, start-up branch, PMOS output mirror, the cascode bias (three NMOS diodes) and the tune generator (divider, 32-finger replica device with its follower, off-device leak, servo, follower drain supply); drawn |
+| cusp_ref | xschem/cusp_ref.sch, layout/cusp_ref.py | beta-multiplier constant-gm reference, rhigh as eight unit segments, start-up branch, PMOS output mirror, the cascode bias (three NMOS diodes) and the tune generator (divider, 32-finger replica device with its follower, off-device leak, servo with its Miller capacitor, follower drain supply); drawn |
 | cusp_ota | xschem/cusp_ota.sch, layout/cusp_ota.py | symmetrical OTA: cascoded NMOS pair on a mirrored tail, PMOS loads mirrored 1:2, NMOS output mirror; drawn |
 | cusp_caps | xschem/cusp_caps.sch, layout/cusp_caps.py | Cin and Cf as 3.33 pF cmim units, output load Co as three more units (typed out by xschem/cusp_caps.sh); drawn |
 | cusp_pseudo | xschem/cusp_pseudo.sch, layout/cusp_pseudo.py | four gate-tuned back-to-back PMOS stages, each in its own n-well with a body-tied NMOS follower on its gates, a grading MIM from each stage's common node to b, and the settle switch (typed out by xschem/cusp_pseudo.sh); drawn |
@@ -44,7 +44,7 @@ draws its own wiring; the pictures in doc/ are written by those scripts.
 |---|---|---|
 | cusp_ota | 228.48 x 58.60 um | three common-centroid rows in one guard ring: M7/M8 as one ABBA row of 40 um fingers, the pair and its cascodes as 10 um fingers, each row evened by the length of its end dummy |
 | cusp_caps | 597.86 x 307.64 um | 55 units in a 5 x 11 core with a ring of dummy strips; both Cf groups in a plus at the centre around one Co unit, xp and xm top plates on TopMetal1 in alternate row gaps to mirrored trunks, bottom plates on the driven side |
-| cusp_ref | 305.38 x 110.83 um | the 1:8 pair in common centroid with end dummies, R1 as eight straight rhigh units with a dummy at each end, the PMOS mirror as single fingers about one centroid, the tune generator beside its replica, MFR in an isolated p-well |
+| cusp_ref | 313.84 x 105.22 um | the 1:8 pair in common centroid with end dummies, R1 as eight straight rhigh units with a dummy at each end, the PMOS mirror as single fingers about one centroid, the tune generator beside its replica, the servo's Miller capacitor past the end of the servo's row, MFR in an isolated p-well |
 | cusp_pseudo | 116.64 x 28.23 um | the settle switch and four stages in one row, each stage in its own n-well on its common node, the followers in p-well windows over nBuLay, the grading MIMs above the row |
 
 Magic extracts no well junction, so `make extract` adds the junction capacitance of
@@ -64,14 +64,15 @@ a row holds at every corner, the worst corner is named.
 | Input-referred noise, 0.5 Hz to 10 kHz | at most 8 uVrms | 7.29 uVrms | tt |
 | THD, 20 mVpp at 1 kHz | at most -50 dBc | -53.6 dBc | ff_hot |
 | Loop phase margin | at least 55 deg | 62.1 deg | ff_hot, settle_n low, ADC open |
-| Reference settling 50 us after the ramp | within 2 % | 1.0e-2 % | ss_cold, both start-up cases |
-| Reference settling at ss, 1.08 V, 70 C | within 2 % | 1.5e-3 % | ss_cold at 1.08 V, 70 C |
+| Phase margin of the tune servo in cusp_ref | at least 55 deg | 75.4 deg | ss_cold |
+| Reference settling 50 us after the ramp | within 2 % | 2.4e-2 % | ss_cold, both start-up cases |
+| Reference settling at ss, 1.08 V, 70 C | within 2 % | 2.2e-3 % | ss_cold at 1.08 V, 70 C |
 | Supply power | at most 12 uW | 10.38 uW | tt |
 | Transient gain of the whole channel | 20.0 to 22.0 dB | 21.08 to 21.21 dB | every corner |
 | Gain over 20 mismatch samples | 20.0 to 22.0 dB | 21.15 to 21.16 dB | tt |
 | Gain just after settle_n release | 20.0 to 22.0 dB | 21.07 dB | ss_cold |
 | Output excursion at the 20 mVpp peaks | at most 150 mV | 117.2 mV | ff_hot |
-| Drift of the mean in the thd bench, 2.2 to 2.4 s | at most 1 mV/s | 0.069 mV/s | ff_hot |
+| Drift of the mean in the thd bench, 2.2 to 2.4 s | at most 1 mV/s | 0.064 mV/s | ff_hot |
 | Lowest output at the peaks | at least 0.32 V | 0.383 V | ff_hot |
 | Pair VDS | at least 120 mV | 192 mV | ff_hot |
 | Pair VDS at ff, 1.08 V, 70 C | at least 120 mV | 171 mV | ff_hot at 1.08 V, 70 C |
@@ -79,15 +80,15 @@ a row holds at every corner, the worst corner is named.
 | Largest input shift | at most 250 mV | 42.2 mV | ss_cold |
 | Drop of xp and xm at ss_cold | at most 120 mV | 42.2 mV | ss_cold |
 | Shift of xp and xm at ff, 1.08 V, 70 C | at most 70 mV | 9.9 mV | ff_hot at 1.08 V, 70 C |
-| ECG-like record, correlation with 12 times the input | at least 0.95 | 0.862, **missed** | ff_hot (0.899 tt, 0.909 ss_cold) |
-| Model against transistors | within 0.3 dB | 0.009 dB | ff_hot |
+| ECG-like record, correlation with 12 times the input | at least 0.95 | 0.862, **missed** | ff_hot (0.896 tt, 0.909 ss_cold) |
+| Model against transistors | within 0.3 dB | 0.008 dB | ff_hot |
 | Layout rules LU.b and wide-line spacing (own script) | no violation | 0 | four drawn blocks |
 | Lower -3 dB frequency (stretch) | at most 1 Hz | 0.40 to 0.69 Hz | ff_hot |
 | Lower -3 dB frequency at tt (stretch) | at most 0.5 Hz | 0.44 Hz | tt |
 | Lower -3 dB frequency at ff, 1.08 V, 70 C (stretch) | at most 1 Hz | 0.67 Hz | ff_hot at 1.08 V, 70 C |
 | Noise (stretch) | at most 6.5 uVrms | 7.29 uVrms, **missed** | tt |
-| Output offset, 3 sigma over mismatch (stretch) | none | -13.9 to +7.4 mV | tt |
-| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 68.6 dB least | tt |
+| Output offset, 3 sigma over mismatch (stretch) | none | -14.5 to +7.7 mV | tt |
+| CMRR at 50 Hz, 3 sigma over mismatch (stretch) | none | 68.8 dB least | tt |
 
 The current into the input node, read by the dc bench, is +0.35 pA at ss_cold, -0.32 pA at tt
 and -0.23 pA at ff_hot, and the gate-tuned chains shift the inputs by 42, 12 and 14 mV there.
