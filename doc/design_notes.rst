@@ -728,7 +728,8 @@ because it reads vtune only at the release and a ringing that decays within 2 ms
   (tt, ss_cold, ff_hot, sign-off run) and 75.4 deg least over the twelve corners of both
   supplies and temperatures. Over ten mismatch seeds it gives 77.7 to 79.3 deg at tt and 74.9 to
   77.2 deg at ff, 1.32 V, 0 C. At sf, 1.08 V, 0 C, a skewed corner outside the specification's,
-  it gives 62.7 to 65.7 deg, where the first servo gave 1.0 deg (signoff sim).
+  it gives 62.7 to 65.7 deg (signoff sim), where the servo with CT1 gave 1.0 deg (servo bench
+  on a copy of the earlier extraction).
 - **The cmim's series resistor on the replica node.** The first drawing put CC1's top plate on
   the replica node. The kit's cmim model puts its 55 mohm series resistor on that plate, and the
   operating point failed at ss at 0 C (1.08 and 1.32 V) and at 1.32 V, 70 C (servo bench). With
@@ -746,3 +747,13 @@ because it reads vtune only at the release and a ringing that decays within 2 ms
   the ECG correlation at tt (0.899 to 0.896), the thd bench's drift at ff_hot (0.069 to
   0.064 mV/s) and the output offset over mismatch (-14.5 to +7.7 mV at 3 sigma), from the
   sign-off run.
+- **Crossings.** The crossings' commands, with the servo bench added, were run once on this
+  drawing (the commands of ``make crossings``, four at a time). Every binding row holds except
+  the pair's VDS with fast devices and wcs passives, 116.2 and 106.8 mV against 120 mV as
+  before. The servo gives 72.0 deg least (slow devices, bcs passives). With fast devices and
+  wcs passives the servo bench gives no figure: vtune sits on its floor at 15.6 mV with MS4 in
+  triode, and the loop gain is 0.78 at DC and falls from there, so it never crosses 1. The
+  servo with CT1 has the same loop gain there, because CC1 changes nothing at DC (servo bench
+  on a copy of the earlier extraction). The other least figures are a loop phase margin of
+  60.4 deg (fast, 1.32 V, 0 C), THD of -55.0 dBc (fast, 1.08 V, 70 C), an excursion of
+  117.6 mV (fast devices, wcs passives) and a drift of 0.10 mV/s (slow, 1.08 V, 70 C).
