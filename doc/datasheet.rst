@@ -99,7 +99,11 @@ Electrodes                           51 kohm in parallel with 47 nF each, with h
                                      offsets of up to 0.3 V
 Load                                 the ADC's 2 pF behind its sampling switch
 settle_n                             low for 500 us from the end of the supply ramp; the
-                                     tune is then within 0.02 mV of its final value
+                                     tune is then within 0.02 mV of its final value.
+                                     After an electrode offset step or an overload that
+                                     rails out, out returns through Rps alone only after
+                                     seconds; holding settle_n low again for the
+                                     power-up hold time brings it back
 Signal                               up to 20 mVpp differential for -50 dBc THD
 ==================================== ===================================================
 
