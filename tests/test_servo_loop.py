@@ -12,7 +12,7 @@ CELLS = """* cells
 X1 grep vtune vss vss sg13_lv_nmos w=0.15u l=12u
 X2 vss vtune grep vss sg13_lv_nmos w=0.15u l=12u
 X3 vtune replica servo_tail servo_tail sg13_lv_pmos w=2u l=1u
-X4 vtune vss cap_cmim l=58u w=58u
+X4 vtune replica cap_cmim w=8u l=8u
 Cw1 grep vtune 2e-16
 .ends
 .subckt cusp_pseudo a b settle_n vfollow vtune vss
@@ -28,7 +28,7 @@ def test_only_the_reference_gates_on_vtune_move():
     assert "X1 grep vtune_sink vss vss sg13_lv_nmos w=0.15u l=12u" in lines
     assert "X2 vss vtune_sink grep vss sg13_lv_nmos w=0.15u l=12u" in lines
     assert "X3 vtune replica servo_tail servo_tail sg13_lv_pmos w=2u l=1u" in lines
-    assert "X4 vtune vss cap_cmim l=58u w=58u" in lines
+    assert "X4 vtune replica cap_cmim w=8u l=8u" in lines
     assert "Cw1 grep vtune 2e-16" in lines
     assert "X1 g vtune vss vss sg13_lv_nmos w=0.15u l=12u" in lines
     assert len(lines) == len(CELLS.splitlines())
