@@ -33,9 +33,13 @@ a servo in cusp_ref sets vtune from a replica so that each chain is about 55 Goh
 |---|---|---|
 | cusp_ref | xschem/cusp_ref.sch, layout/cusp_ref.py | beta-multiplier constant-gm reference, rhigh as eight unit segments, start-up branch, PMOS output mirror, the cascode bias (three NMOS diodes) and the tune generator (divider, 32-finger replica device with its follower, off-device leak, servo with its Miller capacitor, follower drain supply); drawn |
 | cusp_ota | xschem/cusp_ota.sch, layout/cusp_ota.py | symmetrical OTA: cascoded NMOS pair on a mirrored tail, PMOS loads mirrored 1:2, NMOS output mirror; drawn |
-| cusp_caps | xschem/cusp_caps.sch, layout/cusp_caps.py | Cin and Cf as 3.33 pF cmim units, output load Co as three more units (typed out by xschem/cusp_caps.sh); drawn |
-| cusp_pseudo | xschem/cusp_pseudo.sch, layout/cusp_pseudo.py | four gate-tuned back-to-back PMOS stages, each in its own n-well with a body-tied NMOS follower on its gates, a grading MIM from each stage's common node to b, and the settle switch (typed out by xschem/cusp_pseudo.sh); drawn |
+| cusp_caps | xschem/cusp_caps.sch, layout/cusp_caps.py | Cin and Cf as 3.33 pF cmim units, output load Co as three more units; drawn |
+| cusp_pseudo | xschem/cusp_pseudo.sch, layout/cusp_pseudo.py | four gate-tuned back-to-back PMOS stages, each in its own n-well with a body-tied NMOS follower on its gates, a grading MIM from each stage's common node to b, and the settle switch; drawn |
 | cusp_exg | netlist/cusp_exg.spice | hand-written top level with estimated loads of the wires between blocks |
+
+The schematics are drawn by hand in xschem, with wires along the signal path and labels only
+for ports, supplies and far-apart nets. Each internal net carries its name on a wire label,
+because the benches probe nodes such as nbias and tail by name.
 
 Every block is drawn by a short script of its own in layout/, which places the kit's PCells and
 draws its own wiring; the pictures in doc/ are written by those scripts.
